@@ -10,9 +10,11 @@ impedances, a 20 MHz clock with 1 ns edges through 50 ohm, and the accumulator m
 Timing (architecture, timing of one conversion): the logic is held in reset for the first 230 ns
 (its outputs, and so the DAC, reach code 512 at the first clock edge, 0.5 ns, and the ramps settle
 from the operating point); the first rising clock edge after reset (250 ns) starts clock 0 of
-conversion 0; conversion i takes 2 + W_i clocks; the DAC sets code n of its window
-at clock 2 + n and the latch strobes 25 ns later. The input of conversion i changes 150 ns before
-its clock 0, while the previous conversion's top plates are isolated.
+conversion 0; conversion i takes 2 + R_i clocks, R_i the codes it ran (its window W_i, or fewer
+where a tail ends it after the hit); the DAC sets code n of its window at clock 2 + n and the latch
+strobes 25 ns later. The logic moves the input to conversion i's 150 ns before its clock 0, while
+the previous conversion's top plates are isolated, and raises fin after the last result: the run
+stops there, so a bench pays only for the clocks it reads (review R13).
 """
 import math
 import re
@@ -26,12 +28,11 @@ FIRST_EDGE = 250e-9                           # clock 0 of the first conversion
 RESET_END = FIRST_EDGE - 20e-9                # reset is released between two rising edges
 LSB = 1.0 / 1024                              # differential, at the comparator
 VCM = 0.8
-INPUT_LEAD = 150e-9                           # the input moves this long before a clock 0
 STROBE = 25e-9                                # the latch strobes this long after a code step
 READ_BEFORE_STROBE = 1e-9                     # the top plates are read just before the strobe
 
 # d_cosim output order (see tb/channel_seq.sv): oc, o0, o1, o2, o3, each MSB first.
-OUT_NODES = (["ts", "hrst"] + [f"trim{k}" for k in range(5, -1, -1)] + [f"b{k}" for k in range(2, -1, -1)]
+OUT_NODES = (["fin"] + [f"sel{k}" for k in range(5, -1, -1)] + ["ts", "hrst"] + [f"trim{k}" for k in range(5, -1, -1)] + [f"b{k}" for k in range(2, -1, -1)]
              + [f"t{k}" for lo, hi in ((0, 31), (32, 63), (64, 95), (96, 126)) for k in range(hi, lo - 1, -1)])
 TOP_N = "xch.xcol.topn"                       # the top plates, as column.sp names them
 TOP_P = "xch.xcol.topp"
@@ -46,6 +47,7 @@ class Conversion:
     vin: float        # differential input, V
     preset: int       # first code of the window
     window: int       # codes in the window, the three blanked ones included
+    tail: int = 0     # 0: run the whole window; 4 to 15: end it this many codes after the hit
 
 
 def window_for(expected, half):
@@ -59,20 +61,25 @@ def window_for(expected, half):
     return preset, last - preset + 1
 
 
-def starts(conversions):
-    """Clock-0 time of each conversion, and the end of the last one."""
+def starts(conversions, runs=None):
+    """Clock-0 time of each conversion, and the end of the last one. `runs`, the codes that each
+    conversion ran (read_log), stand for the windows where given."""
+    runs = runs or [conv.window for conv in conversions]
+    if len(runs) != len(conversions) or any(not 1 <= r <= c.window for r, c in zip(runs, conversions)):
+        raise ChannelError(f"runs {runs} do not fit the windows")
     times, t = [], FIRST_EDGE
-    for conv in conversions:
+    for run in runs:
         times.append(t)
-        t += (2 + conv.window) * PERIOD
+        t += (2 + run) * PERIOD
     return times, t
 
 
-def strobe_reads(conversions):
-    """(conversion index, code, time) at which each code's top-plate difference is read."""
-    times, _ = starts(conversions)
+def strobe_reads(conversions, runs=None):
+    """(conversion index, code, time) at which each code that ran has its top-plate difference read."""
+    runs = runs or [conv.window for conv in conversions]
+    times, _ = starts(conversions, runs)
     return [(i, conv.preset + n, t0 + (2 + n) * PERIOD + STROBE - READ_BEFORE_STROBE)
-            for i, (conv, t0) in enumerate(zip(conversions, times)) for n in range(conv.window)]
+            for i, (conv, t0, run) in enumerate(zip(conversions, times, runs)) for n in range(run)]
 
 
 def sequence_hex(conversions, trim_code=None):
@@ -81,30 +88,34 @@ def sequence_hex(conversions, trim_code=None):
         raise ChannelError(f"trim code {trim_code} is outside 0 to 63")
     words = [0x40 if trim_code is None else trim_code]
     for conv in conversions:
-        if not (0 <= conv.preset <= 1023 and 1 <= conv.window <= 1023 and conv.preset + conv.window <= 1024):
+        if not (0 <= conv.preset <= 1023 and 1 <= conv.window <= 1024 and conv.preset + conv.window <= 1024):
             raise ChannelError(f"window {conv.preset}+{conv.window} leaves the code range")
-        words.append(conv.preset << 10 | conv.window)
+        # a tail under 4 would end the window before the logic has moved the next input
+        if conv.tail not in (0, *range(4, 16)):
+            raise ChannelError(f"tail {conv.tail}: 0, or 4 to 15")
+        words.append(conv.tail << 20 | conv.preset << 10 | conv.window % 1024)   # 1024 codes: 0
+        if words[-1] == 0 and len(words) > 2:
+            raise ChannelError("a zero word ends the list: a full-length conversion from code 0 comes first")
     if len(words) > 63:
         raise ChannelError("at most 62 conversions in one run")
-    return "".join(f"{word:05x}\n" for word in words + [0])
+    return "".join(f"{word:06x}\n" for word in words + [0])
 
 
-def _pwl(points):
-    return " ".join(f"{t:.4e} {v:.6f}" for t, v in points)
-
-
-def input_pwl(conversions, sign):
-    """The accumulator's output for one side: VCM + sign * vin/2, moving 150 ns before each clock 0."""
-    times, _ = starts(conversions)
-    points = [(0.0, VCM + sign * conversions[0].vin / 2)]
-    for conv, t0 in list(zip(conversions, times))[1:]:
-        t = t0 - INPUT_LEAD
-        points += [(t, points[-1][1]), (t + 1e-9, VCM + sign * conv.vin / 2)]
-    return _pwl(points)
+def input_source(name, node, conversions, sign):
+    """The accumulator's output for one side: VCM + sign * vin/2 of the conversion that the logic's
+    sel selects. sel's bits come from one output bridge with equal edges, so their weighted sum moves
+    linearly from k to k + 1 over the bridge's 0.5 ns edge, and so does the output."""
+    s = " + ".join(f"{1 << k}*v(sel{k}_o)" for k in range(6))
+    table = ", ".join(f"{k}, {VCM + sign * conv.vin / 2:.6f}" for k, conv in enumerate(conversions))
+    if len(conversions) == 1:
+        return f"v{name[1:]} {node} 0 dc {VCM + sign * conversions[0].vin / 2:.6f}"
+    return f"{name} {node} 0 v=pwl(({s})/{{vdd}}, {table})"
 
 
 def deck(header, netlist, conversions, trim_code=None, stop=None, extra_control="", vdd="{vdd}"):
-    """A transient deck of the running channel. `header` and `netlist` are paths to include."""
+    """A transient deck of the running channel. `header` and `netlist` are paths to include. The
+    run ends where the logic raises fin, after the last result; `stop` (default: every window run
+    to its end) only bounds it."""
     _, end = starts(conversions)
     # the logic prints a result one clock after the edge that reads the window's last decision
     stop = stop or end + PERIOD + 10e-9
@@ -138,10 +149,10 @@ vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
 rclk clk_s clk 50
 vrstn rstn 0 pwl(0 0 {RESET_END:.4e} 0 {RESET_END + 1e-9:.4e} {vdd})
 * the accumulator model: 5 kohm and 0.5 pF a side
-vvip vip_s 0 pwl({input_pwl(conversions, +1)})
+{input_source("bvip", "vip_s", conversions, +1)}
 rvip vip_s vip 5k
 cvip vip 0 0.5p
-vvin vin_s 0 pwl({input_pwl(conversions, -1)})
+{input_source("bvin", "vin_s", conversions, -1)}
 rvin vin_s vin 5k
 cvin vin 0 0.5p
 * the other 63 columns' accumulators: the same input, 63 in parallel
@@ -171,9 +182,11 @@ abrout [{dout}] [{" ".join(n + "_o" for n in OUT_NODES)}] bridge_out
 {chr(10).join(f"cload_trim{k} trim{k}_a 0 1f" for k in range(6))}
 * steps of at most 5 ns between events (the edges and decisions set their own)
 .tran 1n {stop:.4e} 0 5n
+.option klu
 .control
 set wr_singlescale
 set wr_vecnames
+stop when v(fin_o) > 0.5
 run
 {extra_control}
 .endc
@@ -181,14 +194,15 @@ run
 """
 
 
-SEQ = re.compile(r"^SEQ conv=(\d+) preset=(\d+) window=(\d+) code=(\d+) hit=([01])\s*$")
+SEQ = re.compile(r"^SEQ conv=(\d+) preset=(\d+) window=(\d+) run=(\d+) code=(\d+) hit=([01])\s*$")
 TRIM = re.compile(r"^TRIM lo=(\d+) hi=(\d+) span=(-?\d+) code=(-?\d+) miss=([01]) why=\s*(\S+)\s*$")
 
 
 def read_log(text, conversions):
-    """The conversion results and the trim record that the logic printed. Fails on a missing,
-    repeated, garbled or out-of-order record, or one whose window is not the one asked for."""
-    codes, trim = {}, None
+    """The conversion results and the trim record that the logic printed: ([(code, hit)], [run],
+    trim). Fails on a missing, repeated, garbled or out-of-order record, one whose window is not the
+    one asked for, or one that ran more codes than its window or cut a window that had no tail."""
+    codes, runs, trim = {}, {}, None
     for line in text.splitlines():
         line = line.strip()
         if "SEQ" in line:
@@ -196,14 +210,17 @@ def read_log(text, conversions):
             match = SEQ.match(line)
             if not match:
                 raise ChannelError(f"garbled conversion record: {line!r}")
-            k, preset, window, code, hit = map(int, match.groups())
+            k, preset, window, run, code, hit = map(int, match.groups())
             if k in codes:
-                if codes[k] == (code, bool(hit)):
+                if (codes[k], runs[k]) == ((code, bool(hit)), run):
                     continue          # ngspice may print a line twice; the same record is fine
                 raise ChannelError(f"conversion {k} reported twice with different codes")
-            if k >= len(conversions) or (preset, window) != (conversions[k].preset, conversions[k].window):
+            if k >= len(conversions) or (preset, window) != (conversions[k].preset, conversions[k].window % 1024):
                 raise ChannelError(f"conversion {k} ran a window that was not asked for: {line!r}")
-            codes[k] = (code, bool(hit))
+            window = window or 1024                   # the logic reads a zero window as 1024 codes
+            if not 1 <= run <= window or (run < window and not conversions[k].tail):
+                raise ChannelError(f"conversion {k} ran {run} codes of a {window}-code window: {line!r}")
+            codes[k], runs[k] = (code, bool(hit)), run
         elif "TRIM" in line and "lo=" in line:
             line = line[line.index("TRIM"):]
             match = TRIM.match(line)
@@ -214,7 +231,8 @@ def read_log(text, conversions):
     missing = [k for k in range(len(conversions)) if k not in codes]
     if missing:
         raise ChannelError(f"no result for conversion(s) {missing}")
-    return [codes[k] for k in range(len(conversions))], trim
+    n = range(len(conversions))
+    return [codes[k] for k in n], [runs[k] for k in n], trim
 
 
 def read_columns(path, names):

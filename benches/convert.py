@@ -10,20 +10,22 @@ $SIGNOFF_NETLIST (the leaf blocks), in $SIGNOFF_DIR, and prints figures as `name
   task converts -0.45 V and +0.45 V at trim code 32 in +-32-code windows and computes the trim code
   (tb/channel_seq.sv). A trim miss (window edge, code outside 0 to 63) fails the bench: no trimmed
   figure exists then.
+Every window but the power bench's ends a few codes after its hit (a tail, tb/channel_seq.sv): the
+codes after the hit carry nothing, and each clock costs about 3 CPU-seconds (review R13).
 - gain: at the corner's supply and temperature (and each `at` point), with the trim held, it
   converts -0.45 V and +0.45 V and locates each transition from the top-plate difference read just
   before every strobe (benches/channel.py, crossing_code): gain error from the located transitions,
   never from two single codes (review R11).
-- convert: with the trim held, the zero-input code, then eight inputs from -0.4 V to +0.4 V, each
-  sampled right after the opposite input's full sample (second review, case 1), then -0.45 V,
-  +0.45 V and -0.49 V; errors after subtracting the zero-input code.
+- convert: with the trim held, three runs side by side (one core each, so that the bench's run
+  stays near 10 minutes), each led by the zero-input conversion: the eight inputs from -0.4 V to
+  +0.4 V, each sampled right after the opposite input's full sample (second review, case 1), and
+  -0.45 V, +0.45 V and -0.49 V; each error after subtracting its own run's zero-input code.
 - power: the channel converting at the corner, supply currents averaged over whole conversions.
 """
 import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -32,9 +34,29 @@ import channel as ch  # noqa: E402
 TRIM_VDD, TRIM_TEMP = 1.8, 27
 TRIM_HALF = 32          # +-32-code windows for the two trim conversions (review R3)
 HALF = 12               # +-12-code windows for the other conversions (architecture: at least +-12)
+TAIL = 4                # codes run after a hit (the least that lets the logic move the next input)
+GAIN_TAIL = 8           # the gain bench's line through the top-plate differences spans both sides
 EIGHT = [-0.4, 0.4, -0.3, 0.3, -0.2, 0.2, -0.1, 0.1]
+# the convert bench's three runs, each led by the zero input
+CONVERT_RUNS = ([0.0, -0.4, 0.4, -0.3, 0.3], [0.0, -0.2, 0.2, -0.1, 0.1], [0.0, -0.45, 0.45, -0.49])
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|simulation\(s\) aborted|Timestep too small|"
                     r"no such command|Unable to open|could not find a valid modelname|cannot open", re.M)
+# ngspice prints this line when a `stop when` condition halts the run, as well as when a run fails
+# to converge: it is an error unless it follows the stop line directly.
+NO_CONVERGENCE = re.compile(r"^doAnalyses: Too many iterations without convergence", re.M)
+STOPPED = re.compile(r"condition met: stop\s+when v\(fin_o\) > 0\.5\s*$")
+
+
+def log_error(out):
+    """The first error line of an ngspice log, or None."""
+    bad = ERRORS.search(out)
+    if bad:
+        return bad[0]
+    for match in NO_CONVERGENCE.finditer(out):
+        before = [line for line in out[:match.start()].splitlines() if line.strip()]
+        if not before or not STOPPED.search(before[-1]):
+            return match[0]
+    return None
 
 
 def ideal_code(vin):
@@ -60,28 +82,47 @@ def header_at(vdd, temp, folder):
     return path
 
 
-def simulate(name, text, folder, sequence):
-    """Run one deck in its own folder; fail on any ngspice error."""
+def start(name, text, folder, sequence):
+    """Start one deck in its own folder; finish() waits for it."""
     run = folder / name
     run.mkdir(parents=True, exist_ok=True)
     (run / "sequence.hex").write_text(sequence)
     (run / "run.sp").write_text(text)
-    began = time.time()
-    with open(run / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
+    log = open(run / "run.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
+    return name, run, process, log
+
+
+def finish(started):
+    """Wait for a deck that start() began; fail on any ngspice error. Prints its CPU time (the
+    sign-off's `make times` adds these up where runs go side by side)."""
+    name, run, process, log = started
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = code = os.waitstatus_to_exitcode(status)
+    log.close()
     out = (run / "run.log").read_text(errors="replace")
-    print(f"# {name}: ngspice took {time.time() - began:.0f} s", flush=True)
-    bad = ERRORS.search(out)
-    if done.returncode != 0 or bad:
-        raise ch.ChannelError(f"ngspice failed in {run}: " + (bad[0] if bad else f"exit {done.returncode}"))
+    print(f"# {name}: ngspice took {usage.ru_utime + usage.ru_stime:.0f} s", flush=True)
+    bad = log_error(out)
+    if code != 0 or bad:
+        raise ch.ChannelError(f"ngspice failed in {run}: " + (bad or f"exit {code}"))
     return run, out
 
 
+def simulate(name, text, folder, sequence):
+    """Run one deck in its own folder; fail on any ngspice error."""
+    return finish(start(name, text, folder, sequence))
+
+
+def trim_conversions():
+    """The trim task's two conversions, -0.45 V and +0.45 V, in +-32-code windows."""
+    return [ch.Conversion(v, *ch.window_for(ideal_code(v), TRIM_HALF), TAIL) for v in (-0.45, 0.45)]
+
+
 def trim(folder):
-    convs = [ch.Conversion(v, *ch.window_for(ideal_code(v), TRIM_HALF)) for v in (-0.45, 0.45)]
+    convs = trim_conversions()
     text = ch.deck(header_at(TRIM_VDD, TRIM_TEMP, folder), env("SIGNOFF_NETLIST"), convs)
     _, out = simulate("trim", text, folder, ch.sequence_hex(convs, None))
-    _, found = ch.read_log(out, convs)
+    _, _, found = ch.read_log(out, convs)
     if found is None:
         raise ch.ChannelError("the trim task printed no TRIM record")
     print(f"trim_code = {found['code']}")
@@ -96,27 +137,35 @@ def save_tops():
     return f"wrdata tops.dat v({ch.TOP_N}) v({ch.TOP_P}) v(ramp_p) v(ramp_n) v(ts_a)"
 
 
-def diffs_at_strobes(run, convs):
+def diffs_at_strobes(run, convs, runs):
     data = ch.read_columns(run / "tops.dat", ["time", f"v({ch.TOP_N})", f"v({ch.TOP_P})"])
     t, n, p = data["time"], data[f"v({ch.TOP_N})"], data[f"v({ch.TOP_P})"]
     reads = {}
-    for k, code, when in ch.strobe_reads(convs):
+    for k, code, when in ch.strobe_reads(convs, runs):
         reads.setdefault(k, []).append((code, ch.value_at(t, n, when) - ch.value_at(t, p, when)))
     return reads
 
 
-def gain(folder):
-    code = trim(folder)
-    convs = [ch.Conversion(v, *ch.window_for(ideal_code(v), HALF)) for v in (-0.45, 0.45)]
+def held_run(folder, name, inputs, code, tail):
+    """Convert `inputs` with the trim held at `code`, each in a +-12-code window ended `tail` codes
+    after its hit; returns the conversions, their (code, hit) and, for each, the located crossing
+    from the top-plate differences read before its counted strobes (review R11)."""
+    convs = [ch.Conversion(v, *ch.window_for(ideal_code(v), HALF), tail) for v in inputs]
     text = ch.deck(env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), convs, trim_code=code, extra_control=save_tops())
-    run, out = simulate("gain", text, folder, ch.sequence_hex(convs, code))
-    codes, _ = ch.read_log(out, convs)
-    reads = diffs_at_strobes(run, convs)
+    run, out = simulate(name, text, folder, ch.sequence_hex(convs, code))
+    codes, runs, _ = ch.read_log(out, convs)
+    reads = diffs_at_strobes(run, convs, runs)
     # only codes after the blanked three carry settled, counted readings
     cross = []
     for k, conv in enumerate(convs):
         pairs = [(c, d) for c, d in reads[k] if c >= conv.preset + 3]
         cross.append(ch.crossing_code([c for c, _ in pairs], [d for _, d in pairs])[0])
+    return convs, codes, cross
+
+
+def gain(folder):
+    code = trim(folder)
+    _, codes, cross = held_run(folder, "gain", [-0.45, 0.45], code, GAIN_TAIL)
     print(f"crossing_lo = {cross[0]:.3f}")
     print(f"crossing_hi = {cross[1]:.3f}")
     print(f"code_lo = {codes[0][0]}")
@@ -124,37 +173,83 @@ def gain(folder):
     print(f"error_pct = {ch.gain_error_pct(cross[0], cross[1], -0.45, 0.45):.4f}")
 
 
+def trim_mismatch(folder):
+    """Outside CI (make trim-mismatch): on one mismatch sample at the corner, the trim, then 0 and
+    +-0.45 V with it held: the trim code, the gain error from located crossings, and the +-0.45 V
+    errors after subtracting the zero-input code."""
+    code = trim(folder)
+    inputs = [0.0, -0.45, 0.45]
+    _, codes, cross = held_run(folder, "held", inputs, code, GAIN_TAIL)
+    errors = ch.input_errors(inputs, [c for c, _ in codes])
+    for v, (c, hit) in zip(inputs, codes):
+        print(f"code_{'m' if v < 0 else 'p'}{abs(v) * 1000:04.0f} = {c}")
+    print(f"error_pct = {ch.gain_error_pct(cross[1], cross[2], -0.45, 0.45):.4f}")
+    print(f"fs_error_lsb = {ch.worst(errors, [-0.45, 0.45]):.3f}")
+
+
+def full_length(folder):
+    """Outside CI (make full-length): +0.1 V converted in a full-length conversion (all 1024 codes,
+    1026 clocks) and then in a +-12-code preset window, trim code 32; the two codes must agree
+    within 1 LSB (architecture: the preset window stands for the full ramp). The full conversion
+    comes first: its sequence word is zero, which anywhere else ends the list."""
+    vin = 0.1
+    convs = [ch.Conversion(vin, 0, 1024), ch.Conversion(vin, *ch.window_for(ideal_code(vin), HALF))]
+    text = ch.deck(env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), convs, trim_code=32)
+    _, out = simulate("full_length", text, folder, ch.sequence_hex(convs, 32))
+    codes, _, _ = ch.read_log(out, convs)
+    for (c, hit), name in zip(codes, ("full", "preset")):
+        if not hit:
+            raise ch.ChannelError(f"the {name} conversion of {vin} V had no hit")
+        print(f"code_{name} = {c}")
+    print(f"full_minus_preset = {codes[0][0] - codes[1][0]}")
+
+
 def convert(folder):
     code = trim(folder)
-    inputs = [0.0] + EIGHT + [-0.45, 0.45, -0.49]
-    convs = [ch.Conversion(v, *ch.window_for(ideal_code(v), HALF)) for v in inputs]
-    text = ch.deck(env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), convs, trim_code=code, extra_control=save_tops())
-    run, out = simulate("convert", text, folder, ch.sequence_hex(convs, code))
-    codes, _ = ch.read_log(out, convs)
-    for conv, (c, hit) in zip(convs, codes):
-        edge = c == conv.preset + 3
-        if not hit or edge:
-            raise ch.ChannelError(f"conversion of {conv.vin:+.3f} V read {'no hit' if not hit else 'its window edge'} "
-                                  f"(window {conv.preset}+{conv.window}): a conversion miss")
-    zero = codes[0][0]
-    errors = ch.input_errors(inputs, [c for c, _ in codes])
-    for v, (c, _) in zip(inputs, codes):
-        print(f"code_{'m' if v < 0 else 'p'}{abs(v) * 1000:04.0f} = {c}")
+    started, runs = [], []
+    for k, inputs in enumerate(CONVERT_RUNS):
+        convs = [ch.Conversion(v, *ch.window_for(ideal_code(v), HALF), TAIL) for v in inputs]
+        text = ch.deck(env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), convs, trim_code=code, extra_control=save_tops())
+        started.append(start(f"convert{k}", text, folder, ch.sequence_hex(convs, code)))
+        runs.append((inputs, convs))
+    done = [finish(s) for s in started]
+    errors, codes, zeros = {}, {}, []
+    for (inputs, convs), (run, out) in zip(runs, done):
+        found, ran, _ = ch.read_log(out, convs)
+        for conv, (c, hit) in zip(convs, found):
+            if not hit or c == conv.preset + 3:
+                raise ch.ChannelError(f"conversion of {conv.vin:+.3f} V read {'no hit' if not hit else 'its window edge'} "
+                                      f"(window {conv.preset}+{conv.window}): a conversion miss")
+        errors.update(ch.input_errors(inputs, [c for c, _ in found]))
+        zero = found[inputs.index(0.0)][0]
+        zeros.append(zero)
+        codes.update({v: c - zero for v, (c, _) in zip(inputs, found) if v != 0.0})
+        if -0.45 in inputs:
+            sampled = sampled_ramp(run, inputs, convs, ran)
+    for k, zero in enumerate(zeros):
+        print(f"code_zero_run{k} = {zero}")
+    for v in sorted(codes):
+        print(f"code_{'m' if v < 0 else 'p'}{abs(v) * 1000:04.0f} = {codes[v]}")
     print(f"error_lsb = {ch.worst(errors, EIGHT):.3f}")
     print(f"fs_error_lsb = {ch.worst(errors, [-0.45, 0.45]):.3f}")
-    print(f"polarity_p0100 = {codes[inputs.index(0.1)][0] - zero}")
-    print(f"polarity_m0100 = {codes[inputs.index(-0.1)][0] - zero}")
+    print(f"polarity_p0100 = {codes[0.1]}")
+    print(f"polarity_m0100 = {codes[-0.1]}")
     # -0.49 V: 512 - 501.76 = code 10.24 about the zero code; its error in LSB (review R2)
     print(f"m0490_error_lsb = {errors[-0.49]:.3f}")
-    # sampled-ramp error (review R5): the ramp lines' differential 1 ns before TS falls at the
-    # columns (TS through vdd/2), when the sample is taken, for the +-0.45 V conversions, against
-    # the same in the zero-input conversion, whose top plates start from the operating point at
-    # equal voltages and so kick the lines' difference by nothing: its line levels are the settled
-    # code-512 levels. In LSB at the comparator. The lines at the TS edge itself, where the 64
-    # columns' switches start to open, are printed as ts_edge_ramp_error_lsb (not judged).
+    print(f"ts_edge_ramp_error_lsb = {sampled[1]:.3f}")
+    print(f"sampled_ramp_error_lsb = {sampled[0]:.4f}")
+
+
+def sampled_ramp(run, inputs, convs, ran):
+    """Review R5, the sampled-ramp error: the ramp lines' differential 1 ns before TS falls at the
+    columns (TS through vdd/2), when the sample is taken, for the +-0.45 V conversions, against the
+    same in the run's zero-input conversion, whose top plates start from the operating point at
+    equal voltages and so kick the lines' difference by nothing: its line levels are the settled
+    code-512 levels. In LSB at the comparator. Returns it and the same at the TS edge itself, where
+    the 64 columns' switches start to open (printed, not judged)."""
     data = ch.read_columns(run / "tops.dat", ["time", "v(ramp_p)", "v(ramp_n)", "v(ts_a)"])
     t = data["time"]
-    starts, _ = ch.starts(convs)
+    starts, _ = ch.starts(convs, ran)
     half = float(env("SIGNOFF_VDD")) / 2
     lines = ("v(ramp_p)", "v(ramp_n)")
 
@@ -170,8 +265,7 @@ def convert(folder):
         k = inputs.index(v)
         found.append(ch.sampled_ramp_error_lsb(lines_at(k, 1e-9), lines_at(zero, 1e-9)))
         edge.append(ch.sampled_ramp_error_lsb(lines_at(k, 0.0), lines_at(zero, 0.0)))
-    print(f"ts_edge_ramp_error_lsb = {max(edge):.3f}")
-    print(f"sampled_ramp_error_lsb = {max(found):.4f}")
+    return max(found), max(edge)
 
 
 def power(folder):
@@ -182,7 +276,7 @@ def power(folder):
              "echo \"POWER iddr=$&iddr iddc=$&iddc\"")
     text = ch.deck(env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), convs, trim_code=32, extra_control=extra)
     _, out = simulate("power", text, folder, ch.sequence_hex(convs, 32))
-    ch.read_log(out, convs)
+    ch.read_log(out, convs)      # fixed windows (no tail): the averages span whole conversions
     match = re.search(r"^POWER iddr=(\S+) iddc=(\S+)\s*$", out, re.M)
     if not match:
         raise ch.ChannelError("no POWER line: a supply current was not measured")
@@ -203,7 +297,7 @@ def demo(folder):
     if note:
         print(f"# {note}")
     expected = min(max(ideal_code(vin), 0.0), 1023.0)
-    conv = ch.Conversion(vin, *ch.window_for(expected, HALF))
+    conv = ch.Conversion(vin, *ch.window_for(expected, HALF), TAIL)
     text = ch.deck(env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), [conv], trim_code=32)
     _, out = simulate("demo", text, folder, ch.sequence_hex([conv], 32))
     (code, hit), = ch.read_log(out, [conv])[0]
@@ -213,7 +307,8 @@ def demo(folder):
 
 
 def main(argv):
-    modes = {"gain": gain, "convert": convert, "power": power, "demo": demo}
+    modes = {"gain": gain, "convert": convert, "power": power, "demo": demo,
+             "trim_mismatch": trim_mismatch, "full_length": full_length}
     if len(argv) != 2 or argv[1] not in modes:
         print(f"usage: {argv[0]} {'|'.join(modes)}", file=sys.stderr)
         return 2

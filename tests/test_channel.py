@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 import channel as ch
+import convert
 
 CASES = Path(__file__).parent / "cases/channel"
 
@@ -33,41 +34,85 @@ def test_schedule_and_strobe_times():
     assert reads[5][2] == pytest.approx(times[1] + 100e-9 + 24e-9)
 
 
+def test_schedule_follows_the_codes_run():
+    # the first window ended after 3 of its 5 codes: the second starts two clocks sooner
+    convs = [ch.Conversion(0.0, 10, 5, 4), ch.Conversion(0.1, 20, 4)]
+    times, end = ch.starts(convs, [3, 4])
+    assert times == pytest.approx([250e-9, 250e-9 + 5 * 50e-9])
+    assert end == pytest.approx(250e-9 + 11 * 50e-9)
+    reads = ch.strobe_reads(convs, [3, 4])
+    assert [r[:2] for r in reads[:4]] == [(0, 10), (0, 11), (0, 12), (1, 20)]
+    assert reads[3][2] == pytest.approx(times[1] + 100e-9 + 24e-9)
+    with pytest.raises(ch.ChannelError):      # more codes than the window holds
+        ch.starts(convs, [6, 4])
+    with pytest.raises(ch.ChannelError):      # one run for each conversion
+        ch.starts(convs, [3])
+
+
 def test_sequence_words():
     text = ch.sequence_hex([ch.Conversion(0.0, 497, 31)], trim_code=35)
-    assert text.split() == ["00023", f"{497 << 10 | 31:05x}", "00000"]
-    assert ch.sequence_hex([ch.Conversion(0.0, 1, 2)], None).split()[0] == "00040"
+    assert text.split() == ["000023", f"{497 << 10 | 31:06x}", "000000"]
+    text = ch.sequence_hex([ch.Conversion(0.0, 497, 31, 4)], trim_code=35)
+    assert text.split()[1] == f"{4 << 20 | 497 << 10 | 31:06x}" == "47c41f"
+    assert ch.sequence_hex([ch.Conversion(0.0, 1, 2)], None).split()[0] == "000040"
+    # a full-length conversion: 1024 codes from 0, written as window 0 as the logic reads it
+    assert ch.sequence_hex([ch.Conversion(0.0, 0, 1024)], 32).split()[1] == "000000"
+    with pytest.raises(ch.ChannelError):       # anywhere but first it would end the list
+        ch.sequence_hex([ch.Conversion(0.0, 497, 31), ch.Conversion(0.0, 0, 1024)], 32)
+    with pytest.raises(ch.ChannelError):
+        ch.sequence_hex([ch.Conversion(0.0, 1, 1024)], 32)
     with pytest.raises(ch.ChannelError):
         ch.sequence_hex([ch.Conversion(0.0, 1000, 30)], 32)
     with pytest.raises(ch.ChannelError):
         ch.sequence_hex([ch.Conversion(0.0, 1, 2)], 64)
+    for tail in (3, 16):                      # too short to move the next input; no room in 4 bits
+        with pytest.raises(ch.ChannelError):
+            ch.sequence_hex([ch.Conversion(0.0, 1, 20, tail)], 32)
 
 
-def test_input_moves_before_each_clock0():
+def test_input_source_maps_sel_to_each_conversions_input():
     convs = [ch.Conversion(0.2, 0, 10), ch.Conversion(-0.2, 0, 10)]
-    words = ch.input_pwl(convs, +1).split()
-    values = [float(v) for v in words[1::2]]
-    assert values[0] == pytest.approx(0.9) and values[-1] == pytest.approx(0.7)
-    t_move = float(words[2])
-    assert t_move == pytest.approx(ch.starts(convs)[0][1] - 150e-9)
-    assert float(ch.input_pwl(convs, -1).split()[1]) == pytest.approx(0.7)
+    line = ch.input_source("bvip", "vip_s", convs, +1)
+    assert line.startswith("bvip vip_s 0 v=pwl((1*v(sel0_o) + 2*v(sel1_o)")
+    assert line.endswith("/{vdd}, 0, 0.900000, 1, 0.700000)")
+    assert ch.input_source("bvin", "vin_s", convs, -1).endswith(", 0, 0.700000, 1, 0.900000)")
+    assert ch.input_source("bvin", "vin_s", convs[:1], -1) == "vvin vin_s 0 dc 0.700000"
 
 
 def test_read_log_known_records():
-    convs = [ch.Conversion(0.0, 497, 31), ch.Conversion(-0.4, 99, 31)]
-    codes, trim = ch.read_log((CASES / "good.log").read_text(), convs)
+    convs = [ch.Conversion(0.0, 497, 31, 4), ch.Conversion(-0.4, 99, 31)]
+    codes, runs, trim = ch.read_log((CASES / "good.log").read_text(), convs)
     assert codes == [(514, True), (105, True)]
+    assert runs == [24, 31]
     assert trim == {"lo": 51, "hi": 976, "span": 925, "code": 35, "miss": False, "why": "none"}
 
 
 def test_read_log_fails_on_garbled_missing_or_foreign_records():
-    convs = [ch.Conversion(0.0, 497, 31)]
+    convs = [ch.Conversion(0.0, 497, 31, 4)]
     with pytest.raises(ch.ChannelError):
         ch.read_log((CASES / "garbled.log").read_text(), convs)
     with pytest.raises(ch.ChannelError):
         ch.read_log("", convs)
     with pytest.raises(ch.ChannelError):   # a window that was not asked for
-        ch.read_log((CASES / "good.log").read_text(), [ch.Conversion(0.0, 496, 31), ch.Conversion(0, 99, 31)])
+        ch.read_log((CASES / "good.log").read_text(), [ch.Conversion(0.0, 496, 31, 4), ch.Conversion(0, 99, 31)])
+    with pytest.raises(ch.ChannelError):   # a window cut short that had no tail
+        ch.read_log((CASES / "good.log").read_text(), [ch.Conversion(0.0, 497, 31), ch.Conversion(0, 99, 31)])
+    with pytest.raises(ch.ChannelError):   # more codes run than the window holds
+        ch.read_log("SEQ conv=0 preset=497 window=31 run=32 code=514 hit=1\n", convs)
+    full = [ch.Conversion(0.1, 0, 1024)]
+    assert ch.read_log("SEQ conv=0 preset=0 window=0 run=1024 code=615 hit=1\n", full)[:2] == ([(615, True)], [1024])
+    with pytest.raises(ch.ChannelError):
+        ch.read_log("SEQ conv=0 preset=0 window=0 run=1025 code=615 hit=1\n", full)
+
+
+def test_ngspice_log_errors():
+    stopped = "1 : condition met: stop  when v(fin_o) > 0.5\ndoAnalyses: Too many iterations without convergence\n"
+    assert convert.log_error("SEQ conv=0\n" + stopped) is None
+    # the same line without the stop before it is a run that failed to converge
+    assert convert.log_error("SEQ conv=0\ndoAnalyses: Too many iterations without convergence\n")
+    assert convert.log_error("Error: no such vector v(x)\n")
+    assert convert.log_error("doAnalyses: TRAN:  Timestep too small; initial timepoint\n")
+    assert convert.log_error("Reference value :  1.0e-06\n") is None
 
 
 def test_columns_and_interpolation():

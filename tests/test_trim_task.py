@@ -16,8 +16,9 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "tests/logic/trim_tb.sv", ROOT / "tb/channel_seq.sv", ROOT / "rtl/adc_ctrl.sv",
            ROOT / "rtl/code_latch.sv"]
 TRIM = re.compile(r"^TRIM lo=(\d+) hi=(\d+) span=(-?\d+) code=(-?\d+) miss=([01]) why=\s*(\S+)", re.M)
-# the trim run's own sequence, as benches/convert.py writes it: +-32-code windows about 51 and 973
-TRIM_CONVERSIONS = [ch.Conversion(v, *ch.window_for(convert.ideal_code(v), convert.TRIM_HALF)) for v in (-0.45, 0.45)]
+# the trim run's own sequence, as benches/convert.py writes it: +-32-code windows about 51 and 973,
+# each ended a tail after its hit
+TRIM_CONVERSIONS = convert.trim_conversions()
 SEQUENCE = ch.sequence_hex(TRIM_CONVERSIONS, None)
 
 
@@ -73,3 +74,15 @@ def test_a_window_edge_reading_is_a_miss(bench, tmp_path):
 
 def test_a_missing_sequence_gives_no_trim(bench, tmp_path):
     assert trim(bench, tmp_path, 0, sequence=None) is None
+
+
+def test_each_window_ends_its_tail_after_the_hit(bench, tmp_path):
+    # no gain error: -0.45 V hits at 52 and +0.45 V at 973; each window then runs `tail` more codes
+    (tmp_path / "sequence.hex").write_text(SEQUENCE)
+    done = subprocess.run([str(bench), "+gain_ppm=0"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    runs = [tuple(map(int, m)) for m in re.findall(r"^SEQ conv=(\d+) preset=(\d+) window=\d+ run=(\d+) code=(\d+)",
+                                                    done.stdout, re.M)]
+    assert [(k, code) for k, _, _, code in runs] == [(0, 52), (1, 973)]
+    for conv, (_, preset, run, code) in zip(TRIM_CONVERSIONS, runs):
+        assert conv.tail == convert.TAIL == 4
+        assert run == code - preset + 1 + conv.tail < conv.window

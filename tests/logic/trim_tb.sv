@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 module trim_tb;
     logic clk = 1'b0, rst_n = 1'b0, comp = 1'b0;
-    logic [10:0] oc;
+    logic [17:0] oc;
     logic [31:0] o0, o1, o2;
     logic [30:0] o3;
     channel_seq dut (.i({rst_n, clk, comp}), .oc, .o0, .o1, .o2, .o3);

@@ -81,8 +81,10 @@ Two commands do it all:
     make test            # the measurement tests, the logic build and the whole sign-off
 
 `make demo VIN=0.123` converts a chosen differential input (volts); outside +-0.5 V it says so and
-the code saturates; a value that is not a number is refused. A demo conversion takes a few minutes
-(a transistor-level channel of about 2000 devices in ngspice).
+the code saturates; a value that is not a number is refused. A demo conversion takes about 2
+minutes on one core (99 s for +0.1 V at tt, code 615, on an otherwise idle core of an 8-core
+machine; about 10 s more to build the logic the first time): a transistor-level channel of about
+2000 devices in ngspice, 28 clocks of 50 ns.
 
 The project needs, on the machine: `signoff` (the sign-off command; only a last line of SIGNOFF
 PASS is signed off), ngspice 45 with its d_cosim and vlnggen, Verilator, Python 3 with pytest (CI

@@ -39,6 +39,26 @@ run that made it; all are schematic.
    lines' differential error at TS falling was 1.8 LSB at +-0.45 V (convert bench, tt, first run).
    Fix: the ramp lines are drawn 4 um wide (31 ohm, 0.3 pF estimated): 44 ns (buffer bench, tt).
 
+8. **CI did not finish inside its 120-minute limit.** The sign-off took 813 CPU-minutes in 79 runs
+   on the CI machine (ramp 529, gain 175, convert 63, comparator 19, servo 17; `make times` in CI's
+   log), and CI stopped it. Causes: the ramp bench's 32 us transient (about 28 minutes a run, 19
+   runs); every channel window run to its end, the +-32-code trim windows included, although the
+   codes after a hit carry nothing; a convert run of 12 conversions in one ngspice. Fixes: the ramp
+   bench reads the code statically (docs/notes/ramp.md); the logic ends each window a tail of 4
+   codes after its hit (8 for the gain bench's fitted line), moves the next input itself three
+   clocks before the next clock 0 and raises fin after the last result, where the deck stops
+   (tb/channel_seq.sv, benches/channel.py); `.option klu` in every channel deck; the convert
+   bench's conversions in three runs side by side, each led by the zero input. Measured at tt
+   (`signoff sim`, schematic, machine shared with other runs): a gain point 8.3 minutes (was about
+   15), of which the trim 5.2; convert 16 minutes of wall time with two runs side by side (24.8
+   CPU-minutes), hence three; the demo 99 s (was over 3 minutes).
+9. **A minute of every channel run goes to reading the netlist.** ngspice's `rusage all` after the
+   demo deck at tt: 103 s in all, of which subcircuit and parameter expansion 43.9 s and parsing
+   9.9 s (304,275 expanded lines: each kit device is a subcircuit), and the transient 56 s (3332
+   accepted time points for 28 clocks). So a bench that splits its conversions over more ngspice
+   runs pays about a minute for each; the convert bench does so only to keep its wall time near 10
+   minutes.
+
 ## Open: gain error over supply (row gain_error, pending)
 
 With the trim held from 1.8 V and 27 C (code 35 at tt, 33 at ss, 38 at ff), the gain bench read
