@@ -1,9 +1,15 @@
 * comparator: the whole column (sampler, preamp, latch) at one corner and one mismatch sample.
 * Figures: offset_mv (input-referred offset of the column, signed), resolve_ns (worse of the two
 * +-0.5 LSB steps about this sample's own offset), headroom_mv (smallest Vds - Vdsat of the preamp's
-* saturated devices at the trip point of the fine search, where the preamp is balanced about its own
-* offset: an operating point with the gates at VCM leaves a mismatched sample's later stages
-* saturated by the amplified offset, which is not the state in which the comparator decides).
+* saturated devices where the preamp is balanced about its own offset, the state in which the
+* comparator decides: an operating point with the gates at VCM leaves a mismatched sample's later
+* stages saturated by the amplified offset).
+* The headroom is read on a second preamp beside the column (xhr, the preamp's own subcircuit from
+* spice/preamp.sp, with its own mismatch draw): the column may be the extracted netlist, whose
+* devices extraction renumbers, so they can't be probed by name.  Its gates sit at VCM +- vd/2, vd
+* set by a bench-side loop (eloop, gain 1000, off in the transients) that zeroes its output
+* difference in a final operating point: the gates' common mode and the preamp's bias are the
+* column's (VCM, 10 uA), and capacitance-only extraction leaves the DC operating point as it is.
 *
 * How it is driven:
 *  - VIP, VIN: 0.8 V sources through 5 kohm with 0.5 pF per side (the accumulator model): zero input.
@@ -20,19 +26,20 @@
 *    the top plates also carry the preamp's gates, so their difference moves by about 0.82 x;
 *    that does not move the trip.)  The offset includes the switches' charge injection and every
 *    effect in the column, since x is the ramp differential, not the top-plate voltage.
-*  - x(t) is a staircase: 0 while sampling, at t0 = 100 ns it moves (1 ns edge) to xa, then
-*    every 50 ns one step of xst (1 ns edges), and at ts it may jump (1 ns edge) from xa to xb.
+*  - x(t): 0 while sampling, at t0 = 100 ns it moves (1 ns edge) to xa, then every 50 ns one step
+*    of xst (1 ns edges; xst = 0 in every run here), and at ts it may jump (1 ns edge) from xa to xb.
 *
 * Runs (one mismatch sample; signoff keeps it across alterparam and reset):
-*  1. coarse search: xa = -10 mV, steps of 0.5 mV every 50 ns, strobes 25 ns after each step (as
-*     the converter); the first COMP high gives the coarse trip x1.
-*  2. medium search: xa = x1 - 1.0 mV, 30 steps of 50 uV: trip x2.
-*  3. fine search: xa = x2 - 0.2 mV, 30 steps of 10 uV (small against 0.1 mV): the first COMP high
-*     gives the offset (resolution 10 uV).  The starts lie well below the trip (an earlier version
-*     of the column moved its trip by some tens of uV with the approach); each search must show a
-*     low first decision, else no figure is printed.  A trip outside +-10 mV (about 4 sigma)
-*     prints no figure either.
-*  4. and 5. resolve: the input step is applied at the ramp inputs, like a code step of the
+*  1. to 13. the offset, by bisection: each run samples, moves x to a trial level at t0 and reads
+*     the decision of the second strobe after it (CLK falls at 124.5 and 174.5 ns, each 25 ns after
+*     a code step's time, as in the converter), held by the hold buffer at 198 ns.  The first
+*     strobe still carries the preamp's recovery from the sampling phase, where a sample's own
+*     offset saturates it: in a sample with a -5.5 mV offset (extracted column, ss) the first strobe
+*     tripped 0.18 mV below the second and every later one, which agree with a slow staircase's
+*     trip (-5.37 mV).  The first two runs try -10 mV and +10 mV (about 4 sigma): they must decide
+*     low and high, else the trip is outside and no figure is printed.  Eleven halvings then leave
+*     an interval of 9.8 uV (small against 0.1 mV); its midpoint is the offset.
+*  14. and 15. resolve: the input step is applied at the ramp inputs, like a code step of the
 *     converter (it reaches the top plates through Cs, the ramp line's 125 ohm and the source's
 *     1 ns edge).  x sits at offset -+ 0.5 LSB (488.3 uV) from t0 for four strobes (settled, COMP
 *     must already show the opposite side), then steps at ts = 300 ns to offset +- 0.5 LSB.  CLK
@@ -41,6 +48,7 @@
 *     step's midpoint to COMP crossing VDD/2 the right way; COMP must then stay there through the
 *     latch's reset (held) up to 45 ns after the step, else no figure is printed (the row fails).
 .include spice/column.sp
+.include spice/preamp.sp
 
 .param vmid = 0.35379
 .param anom = 0.985
@@ -85,172 +93,72 @@ ccomp comp 0 5f
 
 xcol vdd 0 ib vcm vip vin ramp_p ramp_n ts clk rst comp column
 
+* headroom replica (bench side): the preamp balanced about its own offset at VCM, latch-like loads
+ibr vdd ibr dc 10u
+xhr vdd 0 ibr inpr innr por pnr preamp
+cpor por 0 8f
+cpnr pnr 0 8f
+einp inpr vcm dcl 0 0.5
+einn innr vcm dcl 0 -0.5
+eloop dcl 0 pnr por 0
+
 .control
 set num_threads=1
 let h = 0.48828e-3
 * (vectors belong to one run's plot: values carried across runs are kept as variables, set ...)
-* ---- run 1: coarse search, x from -10 mV to +10 mV in 0.5 mV steps ----
-tran 0.1n 2.2u 0 0.1n
+* ---- runs 1 and 2: the ends of the search, -10 mV (must decide low) and +10 mV (high) ----
+alterparam xst = 0
+alterparam xa = -10m
+alterparam xb = -10m
+reset
+tran 0.1n 200n 0 0.1n
 let vh = v(vdd)[0]/2
 set vhv = "$&vh"
-let xd1 = 0.985*(v(ramp_p)-v(ramp_n))
-meas tran tc1 when v(comp)=$vhv rise=1 from=100n
-let tq1 = tc1 - 5n
-meas tran x1 find xd1 at=$&tq1
-let x2s = x1 - 1.0e-3
-set x2sv = "$&x2s"
-let x1m = x1*1000
-echo "coarse trip (mV): $&x1m"
-* ---- run 2: medium search from x1 - 1.0 mV in 50 uV steps (30 steps) ----
-alterparam xa = $x2sv
-alterparam xb = $x2sv
-alterparam xst = 50u
+meas tran dlo find v(comp) at=198n
+let oklo = dlo lt vh
+set oklov = "$&oklo"
+alterparam xa = 10m
+alterparam xb = 10m
 reset
-tran 0.1n 1.65u 0 0.1n
-let xd2 = 0.985*(v(ramp_p)-v(ramp_n))
-meas tran tc2 when v(comp)=$vhv rise=1 from=100n
-let tq2 = tc2 - 5n
-meas tran x2 find xd2 at=$&tq2
-let x3s = x2 - 0.2e-3
-set x3sv = "$&x3s"
-let ok2 = tc2 gt 150n
-set ok2v = "$&ok2"
-* ---- run 3: fine search from x2 - 0.2 mV in 10 uV steps (30 steps) ----
-alterparam xa = $x3sv
-alterparam xb = $x3sv
-alterparam xst = 10u
-reset
-save all @m.xcol.xpre.xt1.msky130_fd_pr__nfet_01v8[vds] @m.xcol.xpre.xt1.msky130_fd_pr__nfet_01v8[vdsat] @m.xcol.xpre.xt2.msky130_fd_pr__nfet_01v8[vds] @m.xcol.xpre.xt2.msky130_fd_pr__nfet_01v8[vdsat] @m.xcol.xpre.xt3.msky130_fd_pr__nfet_01v8[vds] @m.xcol.xpre.xt3.msky130_fd_pr__nfet_01v8[vdsat] @m.xcol.xpre.xb1.msky130_fd_pr__nfet_01v8[vds] @m.xcol.xpre.xb1.msky130_fd_pr__nfet_01v8[vdsat] @m.xcol.xpre.xb2.msky130_fd_pr__nfet_01v8[vds] @m.xcol.xpre.xb2.msky130_fd_pr__nfet_01v8[vdsat] @m.xcol.xpre.xe1.msky130_fd_pr__nfet_01v8[vds] @m.xcol.xpre.xe1.msky130_fd_pr__nfet_01v8[vdsat] @m.xcol.xpre.xe2.msky130_fd_pr__nfet_01v8[vds] @m.xcol.xpre.xe2.msky130_fd_pr__nfet_01v8[vdsat] @m.xcol.xpre.xa1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcol.xpre.xa1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xcol.xpre.xa2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcol.xpre.xa2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xcol.xpre.xd11.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xpre.xd11.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcol.xpre.xd12.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xpre.xd12.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcol.xpre.xc11.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xpre.xc11.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcol.xpre.xc12.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xpre.xc12.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcol.xpre.xd21.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xpre.xd21.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcol.xpre.xd22.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xpre.xd22.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcol.xpre.xc21.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xpre.xc21.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcol.xpre.xc22.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xpre.xc22.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcol.xpre.xd31.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xpre.xd31.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcol.xpre.xd32.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xpre.xd32.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcol.xpre.xc31.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xpre.xc31.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcol.xpre.xc32.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xpre.xc32.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-tran 0.1n 1.65u 0 0.1n
-let xd3 = 0.985*(v(ramp_p)-v(ramp_n))
-meas tran tc3 when v(comp)=$vhv rise=1 from=100n
-let tq3 = tc3 - 5n
-meas tran x3 find xd3 at=$&tq3
-* headroom at the trip (the preamp balanced about its own offset, 5 ns before the deciding strobe):
-* smallest Vds - Vdsat of the preamp devices (tails, pairs, diode and cross-coupled loads)
-let hmin = 10
-let hd0 = abs(@m.xcol.xpre.xt1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcol.xpre.xt1.msky130_fd_pr__nfet_01v8[vdsat])
-meas tran hv0 find hd0 at=$&tq3
-if hv0 lt hmin
-  let hmin = hv0
+tran 0.1n 200n 0 0.1n
+meas tran dhi find v(comp) at=198n
+let okhi = dhi gt $vhv
+set okhiv = "$&okhi"
+* ---- runs 3 to 13: bisection of [-10 mV, +10 mV] ----
+set lov = "-10e-3"
+set hiv = "10e-3"
+repeat 11
+  let mid = ($lov + $hiv)/2
+  set midv = "$&mid"
+  alterparam xa = $midv
+  alterparam xb = $midv
+  reset
+  tran 0.1n 200n 0 0.1n
+  meas tran dmid find v(comp) at=198n
+  if dmid gt $vhv
+    set hiv = "$midv"
+  else
+    set lov = "$midv"
+  end
 end
-let hd1 = abs(@m.xcol.xpre.xt2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcol.xpre.xt2.msky130_fd_pr__nfet_01v8[vdsat])
-meas tran hv1 find hd1 at=$&tq3
-if hv1 lt hmin
-  let hmin = hv1
-end
-let hd2 = abs(@m.xcol.xpre.xt3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcol.xpre.xt3.msky130_fd_pr__nfet_01v8[vdsat])
-meas tran hv2 find hd2 at=$&tq3
-if hv2 lt hmin
-  let hmin = hv2
-end
-let hd3 = abs(@m.xcol.xpre.xb1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcol.xpre.xb1.msky130_fd_pr__nfet_01v8[vdsat])
-meas tran hv3 find hd3 at=$&tq3
-if hv3 lt hmin
-  let hmin = hv3
-end
-let hd4 = abs(@m.xcol.xpre.xb2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcol.xpre.xb2.msky130_fd_pr__nfet_01v8[vdsat])
-meas tran hv4 find hd4 at=$&tq3
-if hv4 lt hmin
-  let hmin = hv4
-end
-let hd5 = abs(@m.xcol.xpre.xe1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcol.xpre.xe1.msky130_fd_pr__nfet_01v8[vdsat])
-meas tran hv5 find hd5 at=$&tq3
-if hv5 lt hmin
-  let hmin = hv5
-end
-let hd6 = abs(@m.xcol.xpre.xe2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcol.xpre.xe2.msky130_fd_pr__nfet_01v8[vdsat])
-meas tran hv6 find hd6 at=$&tq3
-if hv6 lt hmin
-  let hmin = hv6
-end
-let hd7 = abs(@m.xcol.xpre.xa1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcol.xpre.xa1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-meas tran hv7 find hd7 at=$&tq3
-if hv7 lt hmin
-  let hmin = hv7
-end
-let hd8 = abs(@m.xcol.xpre.xa2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcol.xpre.xa2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-meas tran hv8 find hd8 at=$&tq3
-if hv8 lt hmin
-  let hmin = hv8
-end
-let hd9 = abs(@m.xcol.xpre.xd11.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcol.xpre.xd11.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-meas tran hv9 find hd9 at=$&tq3
-if hv9 lt hmin
-  let hmin = hv9
-end
-let hd10 = abs(@m.xcol.xpre.xd12.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcol.xpre.xd12.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-meas tran hv10 find hd10 at=$&tq3
-if hv10 lt hmin
-  let hmin = hv10
-end
-let hd11 = abs(@m.xcol.xpre.xc11.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcol.xpre.xc11.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-meas tran hv11 find hd11 at=$&tq3
-if hv11 lt hmin
-  let hmin = hv11
-end
-let hd12 = abs(@m.xcol.xpre.xc12.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcol.xpre.xc12.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-meas tran hv12 find hd12 at=$&tq3
-if hv12 lt hmin
-  let hmin = hv12
-end
-let hd13 = abs(@m.xcol.xpre.xd21.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcol.xpre.xd21.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-meas tran hv13 find hd13 at=$&tq3
-if hv13 lt hmin
-  let hmin = hv13
-end
-let hd14 = abs(@m.xcol.xpre.xd22.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcol.xpre.xd22.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-meas tran hv14 find hd14 at=$&tq3
-if hv14 lt hmin
-  let hmin = hv14
-end
-let hd15 = abs(@m.xcol.xpre.xc21.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcol.xpre.xc21.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-meas tran hv15 find hd15 at=$&tq3
-if hv15 lt hmin
-  let hmin = hv15
-end
-let hd16 = abs(@m.xcol.xpre.xc22.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcol.xpre.xc22.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-meas tran hv16 find hd16 at=$&tq3
-if hv16 lt hmin
-  let hmin = hv16
-end
-let hd17 = abs(@m.xcol.xpre.xd31.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcol.xpre.xd31.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-meas tran hv17 find hd17 at=$&tq3
-if hv17 lt hmin
-  let hmin = hv17
-end
-let hd18 = abs(@m.xcol.xpre.xd32.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcol.xpre.xd32.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-meas tran hv18 find hd18 at=$&tq3
-if hv18 lt hmin
-  let hmin = hv18
-end
-let hd19 = abs(@m.xcol.xpre.xc31.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcol.xpre.xc31.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-meas tran hv19 find hd19 at=$&tq3
-if hv19 lt hmin
-  let hmin = hv19
-end
-let hd20 = abs(@m.xcol.xpre.xc32.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcol.xpre.xc32.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-meas tran hv20 find hd20 at=$&tq3
-if hv20 lt hmin
-  let hmin = hv20
-end
-let hmv = hmin*1000
-echo "headroom_mv = $&hmv"
-* each search must see a low decision first (its first strobe is at 125 ns), else its start was
-* not below the trip and the figure would be wrong
-let ok23 = $ok2v and (tc3 gt 150n)
+let x3 = ($lov + $hiv)/2
+let lom = $lov*1000
+let him = $hiv*1000
+echo "trip between (mV): $&lom and $&him"
+* both ends must have decided their own way, else the trip lies outside +-10 mV
+let ok23 = $oklov and $okhiv
 if ok23
   let offset = x3*1000
   echo "offset_mv = $&offset"
 else
-  echo "ERROR: a search started above the trip point"
+  echo "ERROR: the trip lies outside -10 mV to +10 mV"
 end
 * the +-0.5 LSB levels about this sample's offset (LSB/2 = 488.28 uV)
 let xlo = x3 - 0.48828e-3
 let xhi = x3 + 0.48828e-3
 set xlov = "$&xlo"
 set xhiv = "$&xhi"
-* ---- run 4: from offset - 0.5 LSB (settled) up to offset + 0.5 LSB at 300 ns ----
+* ---- run 14: from offset - 0.5 LSB (settled) up to offset + 0.5 LSB at 300 ns ----
 alterparam xa = $xlov
 alterparam xb = $xhiv
 alterparam xst = 0
@@ -265,7 +173,7 @@ let tw3 = tr3 + 0.5n
 meas tran hold3 min v(comp) from=$&tw3 to=345n
 let ok3 = (pre3 lt $vhv) and (hold3 gt $vhv)
 set ok3v = "$&ok3"
-* ---- run 5: from offset + 0.5 LSB (settled) down to offset - 0.5 LSB at 300 ns ----
+* ---- run 15: from offset + 0.5 LSB (settled) down to offset - 0.5 LSB at 300 ns ----
 alterparam xa = $xhiv
 alterparam xb = $xlov
 reset
@@ -286,5 +194,121 @@ if ok
 else
   echo "ERROR: COMP not settled on the opposite side before the step, or not held after it"
 end
+* ---- headroom: the replica preamp balanced by the loop in an operating point (the column's own
+* sources at t = 0: VCM on its gates' common mode): smallest Vds - Vdsat of its tails, pairs,
+* diode and cross-coupled loads ----
+alter eloop gain = 1000
+op
+let pbal = (v(por) - v(pnr))*1000
+echo "replica output difference (mV): $&pbal"
+
+let hmin = 10
+let hd0 = abs(@m.xhr.xt1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xhr.xt1.msky130_fd_pr__nfet_01v8[vdsat])
+let hv0 = hd0
+if hv0 lt hmin
+  let hmin = hv0
+end
+let hd1 = abs(@m.xhr.xt2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xhr.xt2.msky130_fd_pr__nfet_01v8[vdsat])
+let hv1 = hd1
+if hv1 lt hmin
+  let hmin = hv1
+end
+let hd2 = abs(@m.xhr.xt3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xhr.xt3.msky130_fd_pr__nfet_01v8[vdsat])
+let hv2 = hd2
+if hv2 lt hmin
+  let hmin = hv2
+end
+let hd3 = abs(@m.xhr.xb1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xhr.xb1.msky130_fd_pr__nfet_01v8[vdsat])
+let hv3 = hd3
+if hv3 lt hmin
+  let hmin = hv3
+end
+let hd4 = abs(@m.xhr.xb2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xhr.xb2.msky130_fd_pr__nfet_01v8[vdsat])
+let hv4 = hd4
+if hv4 lt hmin
+  let hmin = hv4
+end
+let hd5 = abs(@m.xhr.xe1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xhr.xe1.msky130_fd_pr__nfet_01v8[vdsat])
+let hv5 = hd5
+if hv5 lt hmin
+  let hmin = hv5
+end
+let hd6 = abs(@m.xhr.xe2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xhr.xe2.msky130_fd_pr__nfet_01v8[vdsat])
+let hv6 = hd6
+if hv6 lt hmin
+  let hmin = hv6
+end
+let hd7 = abs(@m.xhr.xa1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xhr.xa1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let hv7 = hd7
+if hv7 lt hmin
+  let hmin = hv7
+end
+let hd8 = abs(@m.xhr.xa2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xhr.xa2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let hv8 = hd8
+if hv8 lt hmin
+  let hmin = hv8
+end
+let hd9 = abs(@m.xhr.xd11.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xhr.xd11.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let hv9 = hd9
+if hv9 lt hmin
+  let hmin = hv9
+end
+let hd10 = abs(@m.xhr.xd12.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xhr.xd12.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let hv10 = hd10
+if hv10 lt hmin
+  let hmin = hv10
+end
+let hd11 = abs(@m.xhr.xc11.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xhr.xc11.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let hv11 = hd11
+if hv11 lt hmin
+  let hmin = hv11
+end
+let hd12 = abs(@m.xhr.xc12.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xhr.xc12.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let hv12 = hd12
+if hv12 lt hmin
+  let hmin = hv12
+end
+let hd13 = abs(@m.xhr.xd21.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xhr.xd21.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let hv13 = hd13
+if hv13 lt hmin
+  let hmin = hv13
+end
+let hd14 = abs(@m.xhr.xd22.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xhr.xd22.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let hv14 = hd14
+if hv14 lt hmin
+  let hmin = hv14
+end
+let hd15 = abs(@m.xhr.xc21.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xhr.xc21.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let hv15 = hd15
+if hv15 lt hmin
+  let hmin = hv15
+end
+let hd16 = abs(@m.xhr.xc22.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xhr.xc22.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let hv16 = hd16
+if hv16 lt hmin
+  let hmin = hv16
+end
+let hd17 = abs(@m.xhr.xd31.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xhr.xd31.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let hv17 = hd17
+if hv17 lt hmin
+  let hmin = hv17
+end
+let hd18 = abs(@m.xhr.xd32.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xhr.xd32.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let hv18 = hd18
+if hv18 lt hmin
+  let hmin = hv18
+end
+let hd19 = abs(@m.xhr.xc31.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xhr.xc31.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let hv19 = hd19
+if hv19 lt hmin
+  let hmin = hv19
+end
+let hd20 = abs(@m.xhr.xc32.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xhr.xc32.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let hv20 = hd20
+if hv20 lt hmin
+  let hmin = hv20
+end
+let hmv = hmin*1000
+echo "headroom_mv = $&hmv"
 .endc
 .end

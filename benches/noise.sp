@@ -34,7 +34,7 @@ rrn rns ramp_n 125 noisy=0
 vts ts 0 0
 * a lone Cs for its value at the corner
 vcs csref 0 dc 0 ac 1
-xcref csref 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcref csref 0 sky130_fd_pr__cap_mim_m3_1 w=3.45 l=138.61
 * CK low (latch in reset), RST low
 vck ck 0 0
 vrst rst 0 0
@@ -46,7 +46,7 @@ xp vdd 0 ib gn gp po pn preamp
 xl vdd 0 ck rst po pn comp latch
 ccomp comp 0 5f
 
-* ---- the ramp generator's part (added by the lead): servo, array, buffers at code 512 ----
+* ---- the ramp generator's part: servo, array, buffers at code 512 ----
 * A second column (xs2, xp2, xl2) rides the generator's loaded lines instead of ideal sources, so
 * its .noise holds the ramps' noise as the preamp filters it, plus the preamp's own. The ramps'
 * differential noise moves the crossing one for one with the input, times a = Cs/(Cs + Cp).

@@ -116,7 +116,7 @@ let h = abs(@m.xl.xmp1c.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xl.xmp1c.msk
 if h < hmin
   let hmin = h
 end
-let h = abs(@m.xl.xmnd.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xl.xmnd.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let h = abs(@m.xl.xmnd.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xl.xmnd.msky130_fd_pr__nfet_01v8[vdsat])
 if h < hmin
   let hmin = h
 end
@@ -124,7 +124,7 @@ let h = abs(@m.xl.xmndc.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xl.xmndc.msk
 if h < hmin
   let hmin = h
 end
-let h = abs(@m.xl.xmno.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xl.xmno.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let h = abs(@m.xl.xmno.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xl.xmno.msky130_fd_pr__nfet_01v8[vdsat])
 if h < hmin
   let hmin = h
 end
@@ -132,7 +132,7 @@ let h = abs(@m.xl.xmnoc.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xl.xmnoc.msk
 if h < hmin
   let hmin = h
 end
-let h = abs(@m.xl.xmnt5.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xl.xmnt5.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let h = abs(@m.xl.xmnt5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xl.xmnt5.msky130_fd_pr__nfet_01v8[vdsat])
 if h < hmin
   let hmin = h
 end

@@ -10,10 +10,13 @@
 *                 1/a = (change of the held TOPP per volt of VIP) / (change of TOPP per volt of
 *                 RAMP_N); Cp = Cs*(1/a - 1), with Cs an AC measurement of a lone cap_mim_m3_1 of
 *                 the same w, l.  Switch charge injection that depends on VIP is included.
-*   droop_lsb     hold droop estimate: VIP = 1.3 V, VIN = 0.3 V sampled, TS low; the change of
-*                 TOPP - TOPN from 0.9 us to 2.45 us after the sample (after the first settling),
-*                 scaled linearly to a 51.3 us conversion, in LSB (976.6 uV), signed: an estimate
-*                 (linear extrapolation); droop_p_lsb and droop_n_lsb are each plate's own change.
+*   droop_lsb     hold droop over a whole conversion: VIP = 1.3 V, VIN = 0.3 V sampled (the widest
+*                 top-plate spread), TS low; the change of TOPP - TOPN from 200 ns after TS falls
+*                 (after the switches' own charge has settled) to 51.3 us later, the length of the
+*                 ramp phase (1026 clocks at 20 MHz), in LSB (976.6 uV at the comparator), signed;
+*                 droop_abs_lsb is its magnitude (row hold_droop); droop_p_lsb and droop_n_lsb are
+*                 each plate's own change. The ramps stand still here (code 512): the top plates'
+*                 leakage is read at their sampled levels.
 * The sampler is loaded with 3 fF per gate node for its own wiring (inside sampler.sp) and nothing
 * else; VCM 0.8 V through 50 ohm; RAMP_P/RAMP_N at the code-512 level through 125 ohm.
 .include spice/sampler.sp
@@ -40,7 +43,7 @@ itest vip topp dc 0
 xs vdd 0 vip vin vcm ramp_p ramp_n ts topp topn gp gn sampler
 * a lone Cs for reference
 vcs csref 0 dc 0 ac 1
-xcref csref 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcref csref 0 sky130_fd_pr__cap_mim_m3_1 w=3.45 l=138.61
 
 .control
 set num_threads=1
@@ -90,17 +93,19 @@ reset
 * top plates, pulling both towards the rails: a false droop of about 0.4 LSB over 51.3 us at ss
 * (design note).  A smaller gmin leaves the devices' own leakage.
 option gmin=1e-17
-tran 1n 2.6u
-meas tran dp1 find v(topp) at=1.0u
-meas tran dp2 find v(topp) at=2.55u
-meas tran dn1 find v(topn) at=1.0u
-meas tran dn2 find v(topn) at=2.55u
-let sc = (51.3/1.55)/976.6u
+tran 10n 51.7u
+meas tran dp1 find v(topp) at=0.3u
+meas tran dp2 find v(topp) at=51.6u
+meas tran dn1 find v(topn) at=0.3u
+meas tran dn2 find v(topn) at=51.6u
+let sc = 1/976.6u
 let drp = (dp2 - dp1)*sc
 let drn = (dn2 - dn1)*sc
 let droop = (dp2 - dp1 - dn2 + dn1)*sc
+let droopa = abs(droop)
 echo "droop_p_lsb = $&drp"
 echo "droop_n_lsb = $&drn"
 echo "droop_lsb = $&droop"
+echo "droop_abs_lsb = $&droopa"
 .endc
 .end

@@ -17,6 +17,12 @@ M_REF = 34       # reference diode = 34 array units
 N_PED = 202      # pedestal = 202 units into each load
 RU_W, RU_L = 5.73, 13.4   # resistor unit, res_high_po: about 833 ohm at tt (head 59 + body 774)
 
+# the servo's NMOS output mirror (review R16): unit and cascode sizes, R_N's length
+MIR_W, MIR_L = 0.5, 8     # mirror unit, standard Vt: L = 8 for output resistance (IRAMP's node moves with VDD)
+MIR = "sky130_fd_pr__nfet_01v8"   # standard Vt: less drain-induced change of current than lvt (below)
+CAS_W, CAS_L = 1, 4       # cascode unit, lvt: L = 4 for its own output resistance
+RN_L = 14                 # R_N, res_high_po 0.35 wide: I_REF * R_N about 0.1 V, A above B
+
 # devices
 UNIT = "sky130_fd_pr__pfet_01v8 w=2 l=12"          # array unit (matching)
 CASC = "sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5"     # array cascode, one per unit
@@ -178,12 +184,12 @@ def vtoi_servo():
 * PMOS common source whose load is R_S: its drain S is the op-amp's output (= VREF in the loop).
 * Miller compensation Cc + Rz from S to O1 (O1 -> S is inverting). MP0 has the density of the load
 * diode MP3, so O1 = O1M at balance at any supply: no systematic offset.
-* MP1, a copy of MP0 (gate O1) with its drain at about MP0's drain voltage (A about 0.55 V, S = 0.5 V),
-* carries I_REF into the NMOS output mirror.
-* The NMOS output mirror: a diode of 800 units (lvt 0.5/2) with a cascode; outputs of 768 units
+* MP1, a copy of MP0 (gate O1) with its drain near MP0's (A about 0.65 V, S = 0.5 V), carries I_REF
+* into the NMOS output mirror.
+* The NMOS output mirror: a diode of 800 units (standard Vt {MIR_W}/{MIR_L}) with a cascode; outputs of 768 units
 * (always on) and 1, 2, 4, 8, 16, 32 units switched by their cascode gates (to A, or to 0 V), so no
-* switch carries the output current. The cascode gate A sits I_REF * R_N (about 0.15 V, R_N a
-* res_high_po) above the diode's gate B: each mirror device has Vds about 0.15 V.
+* switch carries the output current. The cascode gate A sits I_REF * R_N (about 0.1 V, R_N a
+* res_high_po) above the diode's gate B: each mirror device has Vds about 0.2 V.
 * Start-up: the op-amp is biased from the bench current IB, not from its own output, and with
 * S = 0 V stage 2 turns on (INP low): there is no stable zero-current state; shown by the servo
 * bench's supply-ramp start-up.
@@ -213,9 +219,12 @@ def vtoi_servo():
 * lvt PMOS mirror load 1/2 at 1.25 uA
 {fet('mp3', 'O1M', 'O1M', 'VDD', 'VDD', 'sky130_fd_pr__pfet_01v8_lvt', 1, 2)}
 {fet('mp4', 'O1', 'O1M', 'VDD', 'VDD', 'sky130_fd_pr__pfet_01v8_lvt', 1, 2)}
-* ---- stage 2: MP0 (lvt 5.4/2, the load diode's density at I_REF = 6.7 uA) into R_S; MP1 the copy ----
-{fet('mp0', 'S', 'O1', 'VDD', 'VDD', 'sky130_fd_pr__pfet_01v8_lvt', 5.4, 2)}
-{fet('mp1c', 'A', 'O1', 'VDD', 'VDD', 'sky130_fd_pr__pfet_01v8_lvt', 5.4, 2)}
+* ---- stage 2: MP0 (lvt 10.8/4, the load diode's W/L density at I_REF = 6.7 uA) into R_S; MP1 the copy.
+* L = 4 (from 2): MP1's drain sits at A, MP0's at S (0.5 V), so the two see Vsd that differ by 0.15
+* to 0.2 V and their ratio moves with the supply through their output resistance: MP1 / MP0 rose
+* 0.058 % from 1.62 to 1.98 V at L = 2 and 0.028 % at L = 4 (drift_ramp bench, tt, 0 C, A at 0.69 V) ----
+{fet('mp0', 'S', 'O1', 'VDD', 'VDD', 'sky130_fd_pr__pfet_01v8_lvt', 10.8, 4)}
+{fet('mp1c', 'A', 'O1', 'VDD', 'VDD', 'sky130_fd_pr__pfet_01v8_lvt', 10.8, 4)}
 * compensation: Cc 3 pF (MIM 38.6 x 38.6 um) in series with Rz about 20 kohm (zero in the left half
 * plane: Rz > 1/gm(MP0), about 10 kohm)
 xcc S CZ sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
@@ -227,19 +236,31 @@ ccbp CZ VSS 0.3p
     nodes = ["S"] + [f"RS{i}" for i in range(1, N_S)] + ["VSS"]
     for i in range(N_S):
         s.append(f"xrs{i+1} {nodes[i]} {nodes[i+1]} VSS {ru}")
-    s.append(f"""* ---- NMOS output mirror, lvt 0.5/2 units (about 8.4 nA each, weak inversion), cascodes lvt 0.5/0.5 ----
-* R_N about 22 kohm: I_REF * R_N = 0.15 V = cascode gate A above the mirror gate B
-xrn A B VSS sky130_fd_pr__res_high_po w=0.35 l=21.5
-{fet('mndc', 'B', 'A', 'XD', 'VSS', 'sky130_fd_pr__nfet_01v8_lvt', 0.5, 0.5, 800)}
-{fet('mnd', 'XD', 'B', 'VSS', 'VSS', 'sky130_fd_pr__nfet_01v8_lvt', 0.5, 2, 800)}
+    s.append(f"""* ---- NMOS output mirror, standard-Vt {MIR_W}/{MIR_L} units (about 8.4 nA each, weak inversion), cascodes lvt {CAS_W}/{CAS_L} ----
+* The output's drain, IRAMP, sits at VDD - Vsg(array unit) and so moves one for one with the supply:
+* the mirror's output resistance sets IRAMP's supply coefficient (review R16). drift_ramp bench, tt,
+* 0 C, IRAMP from 1.62 to 1.98 V: lvt 0.5/2 units with lvt 0.5/0.5 cascodes +0.22 %; lvt 0.5/8 units
+* with lvt 1/4 cascodes +0.13 % (the cascode held the units' drains within 3 mV, yet the lvt units'
+* current still moved 0.07 %: their drain-induced change does not fall with L in the kit's model;
+* lvt 1/8 cascodes changed nothing); standard-Vt 0.5/8 units (R_N 14 um) +0.054 %, the units' share
+* 0.03 %; the generator's full swing then moves +0.072 % (tt, 0 C).
+* Gate area on B: 1631 units of {MIR_W*MIR_L:g} um2, about 55 pF: a pole near 0.6 MHz on B, outside the
+* servo's loop (MP1 feeds the diode open loop); it filters MP1's and the diode's noise, and makes the
+* start-up about 4 us (servo bench).
+* R_N: A sits I_REF * R_N (about 0.1 V) above B; the units' Vds is that plus Vgs(unit) - Vgs(cascode),
+* about 0.2 V (standard-Vt units under lvt cascodes), and the diode's own cascode keeps
+* Vgs(cascode) - I_REF * R_N (about 0.3 V)
+xrn A B VSS sky130_fd_pr__res_high_po w=0.35 l={RN_L}
+{fet('mndc', 'B', 'A', 'XD', 'VSS', 'sky130_fd_pr__nfet_01v8_lvt', CAS_W, CAS_L, 800)}
+{fet('mnd', 'XD', 'B', 'VSS', 'VSS', MIR, MIR_W, MIR_L, 800)}
 * 768 units always on: 0.96 * I_REF
-{fet('mno', 'XO', 'B', 'VSS', 'VSS', 'sky130_fd_pr__nfet_01v8_lvt', 0.5, 2, 768)}
-{fet('mnoc', 'IRAMP', 'A', 'XO', 'VSS', 'sky130_fd_pr__nfet_01v8_lvt', 0.5, 0.5, 768)}""")
+{fet('mno', 'XO', 'B', 'VSS', 'VSS', MIR, MIR_W, MIR_L, 768)}
+{fet('mnoc', 'IRAMP', 'A', 'XO', 'VSS', 'sky130_fd_pr__nfet_01v8_lvt', CAS_W, CAS_L, 768)}""")
     for i in range(6):
         n = 2 ** i
         s.append(f"""* trim bit {i}: {n} unit(s), 0.{125*n:04d} % ... {0.125*n:g} % of I_REF; cascode gate CG{i} = A when TRIM{i} is high, else 0 V
-{fet(f'mnt{i}', f'XT{i}', 'B', 'VSS', 'VSS', 'sky130_fd_pr__nfet_01v8_lvt', 0.5, 2, n)}
-{fet(f'mntc{i}', 'IRAMP', f'CG{i}', f'XT{i}', 'VSS', 'sky130_fd_pr__nfet_01v8_lvt', 0.5, 0.5, n)}
+{fet(f'mnt{i}', f'XT{i}', 'B', 'VSS', 'VSS', MIR, MIR_W, MIR_L, n)}
+{fet(f'mntc{i}', 'IRAMP', f'CG{i}', f'XT{i}', 'VSS', 'sky130_fd_pr__nfet_01v8_lvt', CAS_W, CAS_L, n)}
 {fet(f'mti{i}p', f'TB{i}', f'TRIM{i}', 'VDD', 'VDD', 'sky130_fd_pr__pfet_01v8', 0.84, 0.15)}
 {fet(f'mti{i}n', f'TB{i}', f'TRIM{i}', 'VSS', 'VSS', 'sky130_fd_pr__nfet_01v8', 0.42, 0.15)}
 {fet(f'mtg{i}n', 'A', f'TRIM{i}', f'CG{i}', 'VSS', 'sky130_fd_pr__nfet_01v8_lvt', 0.42, 0.15)}

@@ -1,7 +1,7 @@
 * ramp_buffer: unity-gain buffer for one ramp line (RP -> RAMP_P or RN -> RAMP_N).
 * Two-stage Miller op-amp with its inverting input tied to OUT: a PMOS-input (lvt) folded-cascode
 * first stage and a class-AB output stage (floating class-AB control between the two output gates,
-* Monticelli type), Miller capacitors from OUT to both output gates.
+* Monticelli type), cascode (indirect) Miller compensation from OUT to the cascodes' sources PR and FR.
 * Input and output 0.1 to 0.65 V at 1.62 to 1.98 V, 0 to 85 C. Load: one ramp line (65 pF of
 * bottom plates behind the line, see benches/buffer.sp).
 * IB: 10 uA into an NMOS diode; every bias is a mirror of it.
@@ -27,6 +27,14 @@ XMNC  VBNC VBNC VSS  VSS  sky130_fd_pr__nfet_01v8     W=1.2 L=1.5 m=1 ad=0.348 a
 * PMOS cascode gate: 10 uA out of a small lvt diode (W/L = 2): Vsg(M10) plus the Vsd of M7, M8
 XMB3  VBPC IB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=16 L=2 m=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMPC  VBPC VBPC VDD  VDD  sky130_fd_pr__pfet_01v8_lvt W=2 L=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bypass capacitors on the two cascode gates (review R17): with cascode compensation the cascodes'
+* sources PR and FR carry the Miller capacitors, so noise on VBPC and VBNC reaches OUT directly. Their
+* bias devices (XMB3, XMPC, XMB2, XMNC) made about half of the buffer's output noise power (noise
+* bench, tt, 85 C, per-device summary). 4 pF each (MIM 44 x 44 um) puts the bias poles near 4 MHz
+* (VBPC: 1/gm of XMPC about 7 kohm) and 2.5 MHz (VBNC: about 16 kohm), below the band the preamp
+* sees; VBPC is bypassed to VDD (the PMOS cascodes' sources follow VDD), VBNC to VSS.
+XCBP  VBPC VDD  sky130_fd_pr__cap_mim_m3_1 W=44 L=44 MF=1
+XCBN  VBNC VSS  sky130_fd_pr__cap_mim_m3_1 W=44 L=44 MF=1
 * class-AB gate bias of the floating PMOS MA: VDD - Vsg(XPA2, replica of MPO) - Vsg(XPA1, replica
 * of MA), 10 uA; XPA1 body on its source keeps the stack inside 1.62 V at ss, 0 C
 XMB4  VGA  IB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=16 L=2 m=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -71,12 +79,14 @@ XMPO  OUT  X    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt W=2 L=0.7 m=20 ad=0.58 as=
 * NMOS output, lvt, 30 x XNB2: 300 uA quiescent (tt); W/L = 3200 puts it deep in weak inversion so
 * that its Vdsat is near the 2 kT/q floor with OUT at 0.1 V (about 50 mV at ss, 0 C)
 XMNO  OUT  Y    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 m=240 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Miller capacitors, about 0.84 pF each, OUT to each output gate, bottom plates on OUT:
-* UGB = gm1/(CC1 + CC2) about 37 MHz with the floating tops (25 MHz with the sampling load);
-* slew = 100 uA/(CC1 + CC2) about 30 V/us; larger UGB costs phase margin at ss (output pole)
-XCC1  PR   OUT  sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-XCC2  FR   OUT  sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-* estimates: MIM bottom plates (on OUT) 5 % of 0.84 pF each; wiring of OUT and the output gates
+* Miller capacitors, about 1.09 pF each, OUT to the cascodes' sources PR and FR, bottom plates on OUT:
+* UGB about 29 MHz (tt, sampling load); slew = 100 uA/(CC1 + CC2) about 25 V/us. At 0.84 pF the
+* phase margin fell to 53 deg at ss transistors with low R and C (the output pole stays low while
+* low C shrinks CC; benches/crossings.toml): 63 deg there at 1.09 pF, and the narrower band lets
+* less of the buffer's noise reach the columns
+XCC1  PR   OUT  sky130_fd_pr__cap_mim_m3_1 W=23 L=23 MF=1
+XCC2  FR   OUT  sky130_fd_pr__cap_mim_m3_1 W=23 L=23 MF=1
+* estimates: MIM bottom plates (on OUT) 40 fF, about 4 % of each Miller capacitor; wiring of OUT and the output gates
 CBP1  OUT  VSS  40f
 CBP2  OUT  VSS  40f
 CWX   X    VSS  10f

@@ -1,6 +1,7 @@
 * sampler: input sampling switches, gate-hold switches and the two MIM capacitors (skydualramp column)
 * Ports: VDD VSS VIP VIN VCM RAMP_P RAMP_N TS TOPP TOPN GP GN
-*   S1 VIP-TOPP, S2 VIN-TOPN, S3 GP-VCM, S4 GN-VCM, S5 TOPP-GP, S6 TOPN-GN: lvt transmission gates (R7).
+*   S1 VIP-TOPP, S2 VIN-TOPN, S5 TOPP-GP, S6 TOPN-GN: lvt transmission gates (R7); S3 GP-VCM and
+*   S4 GN-VCM: lvt NMOS alone (they pass only VCM = 0.8 V).
 *   C_P: TOPP over RAMP_N (the falling ramp); C_N: TOPN over RAMP_P (the rising ramp) (R4).
 *   TS high = sample: S1-S4 closed, S5, S6 open.
 * Local driver (delays of its own gates, no ideal delay): d1 = TS through two slow inverters,
@@ -16,8 +17,10 @@
 .subckt sampler VDD VSS VIP VIN VCM RAMP_P RAMP_N TS TOPP TOPN GP GN
 
 * --- sampling capacitors: cap_mim_m3_1, C = 2 fF/um2*(w+0.15)*(l+0.15) = 999 fF at nominal ---
-xcp TOPP RAMP_N sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcn TOPN RAMP_P sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* long and narrow (3.45 x 138.61, the same area as 22.2 x 22.2) so that the two sit side by side in
+* a 10 um column with 1.62 um between them and the same neighbours each (layout/column.py)
+xcp TOPP RAMP_N sky130_fd_pr__cap_mim_m3_1 w=3.45 l=138.61
+xcn TOPN RAMP_P sky130_fd_pr__cap_mim_m3_1 w=3.45 l=138.61
 * bottom-plate parasitic to the substrate (the kit model has none): estimate 20 fF a capacitor
 cbp RAMP_N VSS 20f
 cbn RAMP_P VSS 20f
@@ -32,11 +35,12 @@ xs1n VIP  S12  TOPP VSS sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.15 ad=1.6 as=1.6 p
 xs1p VIP  S12B TOPP VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xs2n VIN  S12  TOPN VSS sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.15 ad=1.6 as=1.6 pd=11.58 ps=11.58
 xs2p VIN  S12B TOPN VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* --- S3, S4: gates to VCM (a fixed 0.8 V; small) ---
+* --- S3, S4: gates to VCM (a fixed 0.8 V; small).  NMOS alone: with a PMOS half, S5 holds GP at
+* the top plate (up to 1.3 V) in hold while that PMOS (gate at VDD = 1.62 V) is off by only
+* Vsg = -0.32 V and leaks about 60 pA at ff, 85 C: 3.09 LSB of droop over 51.3 us (switch bench at
+* ff, 1.62 V, 85 C); an lvt NMOS with VDD on its gate passes 0.8 V at ss as well ---
 xs3n GP   S34  VCM  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs3p GP   S34B VCM  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs4n GN   S34  VCM  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs4p GN   S34B VCM  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * --- S5, S6: top plates to the preamp gates (only the gates' small charge flows; small) ---
 xs5n TOPP S56  GP   VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs5p TOPP S56B GP   VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -60,7 +64,7 @@ xa1n S12B TS  NA  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xa2n NA   D2  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xa3p S12  S12B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xa3n S12  S12B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* S34B = NOT(D1); S34 = NOT(S34B)
+* S34B = NOT(D1); S34 = NOT(S34B) (S34B now drives only that inverter)
 xb1p S34B D1  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xb1n S34B D1  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xb2p S34  S34B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

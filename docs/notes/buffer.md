@@ -108,3 +108,46 @@ pessimistic; each real column has its own 8 kohm x 1 pF = 8 ns), or a longer sam
   +0.3 mV (ss). No zero-current state was found in those runs. This is not a proof that none
   exists.
 - No mismatch run was made (no buffer row has samples).
+
+## Noise and the low-supply fast corner (reviews R17, R18)
+
+9. **The cascode gates' bias noise reached the output.** The noise bench's per-device summary
+   (scratch copy of the noise deck with `noise ... 1000` and the integrated contributions, tt, 85 C)
+   gave each buffer 254 uV of the 385 uV (input-referred, rms) that the ramp generator added, about
+   half of it from the two cascode-gate bias branches (XMB3 and XMPC on VBPC, XMB2 and XMNC on VBNC).
+   Cause: with cascode compensation the Miller capacitors sit on the cascodes' sources PR and FR, so
+   a cascode gate's noise reaches OUT through them, over the whole band that the preamp sees. Fix:
+   4 pF MIM bypass capacitors, VBPC to VDD and VBNC to VSS (bias poles near 4 and 2.5 MHz): each
+   buffer 181 uV, the generator's part 0.290 mV, the input noise 0.338 mV at tt, 85 C (noise bench,
+   with the servo of review R16). What is left is mostly the folding sinks XM3, XM4 (105 uV each a
+   buffer) and the array with its loads (118 uV).
+
+10. **Phase margin 53.1 deg at ss transistors with low R and C** (the crossing ss_lowrc of
+    benches/crossings.toml, ramping load, IN = 0.1 V; unity-gain frequency 63 MHz). Cause: low C
+    takes about 12 % off the Miller capacitors and the load (MIM) while the ss output pole stays low.
+    Fix: Miller capacitors 23 x 23 um (1.09 pF each, from 0.84): 62.9 deg there; this also lowers
+    the band over which the buffer's noise reaches the preamp (input noise 0.315 mV at tt, 85 C).
+
+Final cut, with the bypass and Miller capacitors (`signoff sim signoff/skydualramp.toml buffer --corner C`
+for tt, ss, ff; `signoff sim benches/crossings.toml buffer --corner C` for the crossings; schematic):
+
+| figure | tt | ss | ff | ff_lowv_hot (ff, 1.62 V, 85 C) | ss_lowrc | ff_highrc |
+|---|---|---|---|---|---|---|
+| pm_deg (row >= 55) | 66.7 | 67.0 | 64.9 | 64.2 | 62.9 | 68.9 |
+| ugb_mhz | 29.0 | 25.2 | 30.1 | 27.1 | 29.8 | 25.2 |
+| settle_ns (row <= 20) | 9.17 | 9.75 | 8.92 | 9.26 | 8.24 | 10.45 |
+| jump_settle_ns (row <= 175) | 27.2 | 30.2 | 25.3 | 26.3 | 24.7 | 31.8 |
+| kick_settle_ns (row <= 75) | 49.3 | 63.1 | 46.7 | 52.4 | 52.7 | 53.8 |
+| headroom_mv (row >= 50 at ss) | 44.6 | 51.8 | 30.0 | 32.0 | 51.8 | 30.0 |
+| gain_db | 80.7 | 73.7 | 71.0 | 69.8 | 73.7 | 71.0 |
+| slew_vus | 26.3 | 24.4 | 27.6 | 26.6 | 29.4 | 22.8 |
+
+The bench costs about 12 CPU-seconds a corner.
+
+R18, the buffer at 0.1 V on the fast corner at the low supply: the smallest Vds - Vdsat is the
+output NMOS's (32 mV at ff, 1.62 V, 85 C; it is in deep weak inversion, where its Vdsat sits near
+2 kT/q, 62 mV at 85 C, and the device keeps its gain with Vds about 5 kT/q). The buffer bench at that
+crossing (`signoff sim signoff/skydualramp.toml buffer --corner ff --at vdd=1.62 --at temp=85`, before
+the bypass capacitors) read a phase margin of 59.5 deg, a one-LSB settling of 7.9 ns, the 0.26 V
+jump in 31.5 ns and the kick in 50.0 ns, a loop gain of 70.7 dB at IN = 0.1 V (69.8 dB, the lowest, at 0.65 V):
+it settles, and with the final capacitors it reads 64.2 deg and 9.3 ns there (table above).

@@ -82,7 +82,7 @@ from the run named beside them.
   wires, 2800 for the array alone on an ideal sink; the array alone sweeps all 4093 points in
   134 s with no gmin stepping. So the ramp_buffer instances (even unbiased) and, less, the servo
   make the flips hard for Newton, and some code ranges are much worse than the ones tried.
-  Not solved today; ideas: a minutes = 60 entry for the bench (the lead's), a sweep that restarts
+  Not solved then; ideas: a minutes = 60 entry for the bench, a sweep that restarts
   from an operating point in chunks, or a ramp_buffer whose unbiased state has no floating nodes.
 
 ## Scratch figures while the ramp bench is too slow (not the bench; schematic)
@@ -101,7 +101,7 @@ that corner from the servo bench: 6.755 / 6.002 / 7.682 uA), the bench's quarter
 The ss sweep of the array alone needed about 100 gmin steppings (tt: none, ff: 1): ss is the hard
 corner for Newton in the array too.
 
-## The ramp bench, made to finish (changes by the lead)
+## The ramp bench, made to finish
 
 10. **The DC sweep of the code did not finish.** Without the buffers in the swept circuit it still
     needed gmin stepping at many cell flips (79 gmin steppings in the first 19 minutes at tt;
@@ -121,9 +121,84 @@ corner for Newton in the array too.
     code back: in sample 4, code 825 read 1.8 LSB low on the rising ramp and 2.0 LSB low on the
     falling one, in the same direction on both, that is a dip of the total current at that read
     (P - N, which cancels such a dip, reads less). The array alone read statically gave 0.0003 LSB
-    (the helper's scratch sweep at tt on an ideal sink). The three recorded attempts at the bench
+    (a scratch sweep at tt on an ideal sink). The three recorded attempts at the bench
     are items 10, 11 and this one (DC sweep: no finish; P = 12 ns: 0.59 LSB at tt; P = 30 ns: 0.88
     at tt). Suspects: the trapezoidal integration with steps up to 15 ns on the 300 pF unit gate
     (a numerical dip), or a real dip of the unit gate when many switches move. Next: gear
     integration with shorter steps, and each code read as an average over the second half of its
     period; the rows ramp_dnl and ramp_dnl_mismatch stay pending until then.
+
+## The ramp figure made trustworthy (review R15)
+
+13. **Item 12's single-code errors were the bench's, not the circuit's.** The stepped transient's
+    decoder was B-sources written in `time`, which set no breakpoints: the time step (up to 15 ns)
+    strode over an input's 0.6 ns edge, so at single codes the switches saw a mangled edge.
+    Fix: the transient at the converter's timing, benches/ramp_tran.sp (`make ramp-tran`, outside
+    the sign-off): every input a PWL source with the logic's 0.5 ns edges through 1 kohm (every
+    edge a breakpoint), one code every 50 ns, each read 25 ns after its step (the latch strobe),
+    all 1024 codes. Run `signoff sim signoff/ramp_tran.toml ramp_tran --corner tt` (schematic,
+    nominal): dnl_lsb 0.0151 (worst step 992->993 of the falling ramp), swing mismatch 0.0061 %,
+    the steps into and out of code 633 read -0.0017 and -0.0001 LSB on the rising ramp (code 633
+    read 0.87 step low before); at the strobes the
+    units' gate IRAMP moved 10 uV and the cascode gate VC 13 uV over the whole ramp. 945 s of CPU.
+    Run again after later edits of the servo and the buffer (both methods on the same blocks): dnl_lsb
+    0.0072 (826 s); the static bench on the same blocks 0.00033, the largest difference of any
+    step's DNL between the two 0.0071 LSB (`ramp_dnl.py --compare`). No dynamic error remains at
+    the strobe time: nothing to mend in the circuit.
+14. **The static DC sweep under ngspice's HSPICE compatibility.** signoff's start-up file sets
+    `ngbehavior=hsa` for the kit. In that mode ngspice's DC sweep fell back to gmin stepping (a
+    restart from scratch, about 1000 Newton iterations) at many points: a first version of the
+    bench as a plain deck (the whole generator's operating point, then the sweep of item 16 with
+    the servo's output held at that value) did not finish in 30 minutes at tt (more than 400 gmin
+    steppings; `signoff sim ... ramp --corner tt`, stopped by its limit). The same deck
+    without that line (array and buffers, first 400 sweep steps): 12 steppings against 31 with it.
+    The whole generator's operating point at code 0 agreed to 6 digits in both modes (servo
+    current, RP, RN, RAMP_P, RAMP_N at tt). Fix: the ramp bench is a command bench
+    (benches/ramp_static.py) that runs the sweep with signoff's start-up file less that one line.
+    A mismatch sample is then drawn from the same seed but is not the draw that the HSPICE mode
+    gives: in an earlier two-run version of the bench (an operating point in HSPICE mode, then the
+    sweep without it, the same seed) the first sample at tt read up to 18 mV apart at code 0, where
+    the nominal run agreed to 0.4 uV.
+15. **A false operating point from a floating bias node.** Scratch sweeps of the array and
+    buffers with the servo taken out but its 10 uA bias source left on its now open pin swept with
+    almost no gmin stepping, and were wrong: IRAMP sat at -0.68 V, RN at 0.31 V, headroom -424 mV.
+    Fix: no bias source without its block; every scratch conclusion drawn from those runs (that
+    the servo caused the failures) was dropped. The bench checks headroom_mv at every corner.
+16. **The static bench's schedule.** A DC sweep of a step counter VS; from code k-1 to k each
+    input that the decoder changes moves from rail to rail in its own step (B0, B1, B2, then the
+    T input), then every input rests one step and the code is read (2943 steps). Without the HSPICE
+    mode and with the buffers biased, Newton still fell back to gmin stepping at some flips: about
+    22 times at tt (B1/B2 flips every 4 codes between codes 44 and 76), 107 times at ss in 9
+    minutes (stopped). Attempts that did not remove them (first 400 steps or codes 0-75, scratch,
+    tt): each input over 4 or 8 steps on a half cosine (as many fallbacks, 2 to 4 times the
+    steps); the largest cell first (21 fallbacks against 12); itl2 150 and 400, reltol 1e-3, gmin
+    1e-10, rshunt 1e9, Sparse in place of KLU (identical iteration counts: the Newton path, not
+    the solver); noopiter and gminsteps (each fallback still about 900 iterations); the servo
+    replaced by a current source at its own output (the same fallbacks); a pseudo-transient with
+    0.5 to 2 us per code (over 6 minutes for 128 codes).
+17. **The buffers make the sweep's Newton fail (item 6 again).** With the buffers' bias currents
+    at 0 the first 400 steps fell back 3 times (the first points) against 12, in half the
+    iterations. Fix: the bench sweeps with the buffers unbiased (their PMOS input gates load RP,
+    RN with nothing at DC, so RP, RN are those of the biased generator), then biases them and
+    solves codes 0 and 1023 again for the swing at RAMP_P, RAMP_N (ramp_ends.txt); the post script
+    fails if RP or RN there differ from the sweep's by more than 20 uV. At tt the figures equal
+    those of the biased sweep to every printed digit (dnl_lsb 0.000335, swing 505.807 mV each;
+    samples 1 and 2 likewise).
+18. **Open: the static bench's cost.** The aim was at most 3 CPU-minutes a run (never over 5).
+    Measured with `signoff sim signoff/skydualramp.toml ramp` (one core a run, the machine shared
+    with other runs, so CPU times vary by a third between equal runs): tt 212 to 224 s, ff 172 s,
+    ss 429 s (124 gmin fallbacks), the 16 mismatch samples at tt 213 to 345 s. ss is over the
+    limit.
+    Tried at ss (full sweeps, scratch): itl2 200 (61 fallbacks after 7.5 minutes, unfinished) and
+    each input over 2 steps (39 after 7.5 minutes, unfinished); neither is kept. The transient at
+    the converter's timing takes 826 to 945 s.
+
+## Figures of the static ramp bench (schematic, `signoff sim signoff/skydualramp.toml ramp`)
+
+| run | dnl_lsb | swing_mismatch_pct | headroom_mv | CPU |
+|---|---|---|---|---|
+| tt | 0.00033 | 0.0000 | 268.0 | 212 to 224 s |
+| ss | 0.00065 | 0.0000 | 195.7 | 429 s |
+| ff | 0.00021 | 0.0000 | 333.5 | 172 s |
+| tt, 16 mismatch samples | 0.085 to 0.165 (sample 12) | 0.019 to 0.437 (sample 4) | 250.6 to 277.0 | 213 to 345 s each |
+
