@@ -29,46 +29,60 @@ to 1.98 V and 0 to 85 C.
 
 ## Results
 
-Every figure is schematic (no block is drawn yet), from the run named; the whole table is made by
-`signoff run signoff/skydualramp.toml` (spec/table.md of build/signoff/skydualramp).
-The sign-off run of `.ci/run` on a clean clone of the previous commit (8 cores, 2026-12-23, about 100 minutes) printed this table; every value is schematic. Since that run the logic's reset test was added (`signoff sim signoff/skydualramp.toml logic`: 0 unknowns, logic_reset met), and the ramp DNL rows were put on the pending list; that run ended SIGNOFF FAIL on exactly those three rows, and this commit's CI is expected to end SIGNOFF OPEN (not yet run on a clean clone):
+The tables below are those that `.ci/run` printed (spec/table.md of build/signoff/skydualramp and
+build/signoff/column) on a clean clone of commit 4256c7d with an empty HOME, on 8 cores, on
+2026-12-24: 56 minutes in all, 376 CPU-minutes of benches in 80 runs, the longest run 15.4
+minutes (`make times`). The commit that carries these tables adds only documents to 4256c7d.
+The channel's figures are schematic: the main configuration still simulates the schematic column
+(signoff/pending, column_in_channel). The column's own rows are on the drawn column, extracted.
+
+The channel (signoff/skydualramp.toml, kind models), verdict SIGNOFF OPEN:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| input-referred offset, sigma over a fixed-seed mismatch run | at most 2.7 | 2.3599 | mV | ss, sigma of 30 samples | 2.3599 | 2.3599 | met on the schematic |
-| every sample resolves +-0.5 LSB about its own offset: input step to valid held output | at most 12 | 10.017 | ns | ss sample 24 | 9.9274 | 10.017 | met on the schematic |
-| worst \|DNL\| over all 1024 codes of the rising ramp, the falling ramp and their difference | at most 0.7 | 0.87554 | LSB | tt | 0.033115 | 0.87554 | missed on the schematic |
-| the same over a fixed-seed mismatch run; every sample holds | at most 0.7 | 3.0928 | LSB | tt sample 13 | 0.11924 | 3.0928 | missed on the schematic |
-| rising and falling full-scale swings agree | at most 1 | 0.013516 | % | ff | 0.0069283 | 0.013516 | met on the schematic |
-| the same over a fixed-seed mismatch run; every sample holds | at most 1 | 0.47798 | % | tt sample 15 | 0.047234 | 0.47798 | met on the schematic |
-| gain error at every supply and temperature with the trim held from 1.8 V and 27 C | at least -0.4, at most 0.4 | 0.4122 | % | tt temp=0 vdd=1.62 | -0.4018 | 0.4122 | missed on the schematic |
-| largest change of the ramp current for one trim code, over all 64 codes | at most 0.25 | 0.13035 | % | ff | 0.13011 | 0.13035 | met on the schematic |
-| conversions of -0.45 V and +0.45 V after the trim and after subtracting the zero-input code | at most 4 | 1.2 | LSB | tt | 1.2 | 1.2 | met on the schematic |
-| eight differential inputs from -0.4 V to +0.4 V after the trim and after subtracting the zero-input code | at most 4 | 1.8 | LSB | ss | 0.8 | 1.8 | met on the schematic |
-| input-referred noise, an estimate from .noise plus kT/C | at most 0.45 | 0.42219 | mV rms | tt temp=85 | 0.32397 | 0.42219 | met on the schematic |
-| each ramp buffer under full column load | at least 55 | 59.887 | deg | ff | 59.887 | 63.42 | met on the schematic |
-| a one-LSB ramp step settles to 0.25 LSB under full column load | at most 20 | 8.0083 | ns | ss | 7.6249 | 8.0083 | met on the schematic |
-| loop phase margin of the V-to-I servo | at least 55 | 78.604 | deg | ff | 78.604 | 82.633 | met on the schematic |
-| from the supply ramp's end until the ramp current is within 0.5% of its final value | at most 10 | 0.94474 | us | ff | 0.8059 | 0.94474 | met on the schematic |
-| column_power | at most 300 | 247.91 | uW | tt | 247.91 | 247.91 | met on the schematic |
-| ramp_power | at most 8 | 2.3408 | mW | tt | 2.3408 | 2.3408 | met on the schematic |
+| input-referred offset, sigma over a fixed-seed mismatch run | at most 2.7 | 2.4095 | mV | ss, sigma of 30 samples | 2.4095 | 2.4095 | met on the schematic |
+| every sample resolves +-0.5 LSB about its own offset: input step to valid held output | at most 12 | 10.006 | ns | ss sample 12 | 9.9324 | 10.006 | met on the schematic |
+| worst \|DNL\| over all 1024 codes of the rising ramp, the falling ramp and their difference | at most 0.7 | 0.00065366 | LSB | ss | 0.00021249 | 0.00065366 | met on the schematic |
+| the same over a fixed-seed mismatch run; every sample holds | at most 0.7 | 0.16466 | LSB | tt sample 12 | 0.085201 | 0.16466 | met on the schematic |
+| rising and falling full-scale swings agree | at most 1 | 1.977e-09 | % | tt | 0 | 1.977e-09 | met on the schematic |
+| the same over a fixed-seed mismatch run; every sample holds | at most 1 | 0.43704 | % | tt sample 4 | 0.018866 | 0.43704 | met on the schematic |
+| gain error at every supply and temperature with the trim held from 1.8 V and 27 C | at least -0.4, at most 0.4 | 0.5265 | % | ff temp=0 vdd=1.62 | -0.2961 | 0.5265 | missed on the schematic |
+| largest change of the ramp current for one trim code, over all 64 codes | at most 0.25 | 0.13058 | % | ff | 0.13019 | 0.13058 | met on the schematic |
+| conversions of -0.45 V and +0.45 V after the trim and after subtracting the zero-input code | at most 4 | 0.8 | LSB | tt | 0.8 | 0.8 | met on the schematic |
+| eight differential inputs from -0.4 V to +0.4 V after the trim and after subtracting the zero-input code | at most 4 | 1.4 | LSB | ss | 1.2 | 1.4 | met on the schematic |
+| input-referred noise, an estimate from .noise plus kT/C | at most 0.45 | 0.31498 | mV rms | tt temp=85 | 0.27173 | 0.31498 | met on the schematic |
+| each ramp buffer under full column load | at least 55 | 64.931 | deg | ff | 64.931 | 66.998 | met on the schematic |
+| a one-LSB ramp step settles to 0.25 LSB under full column load | at most 20 | 9.7463 | ns | ss | 8.9226 | 9.7463 | met on the schematic |
+| loop phase margin of the V-to-I servo | at least 55 | 76.079 | deg | ff | 76.079 | 80.112 | met on the schematic |
+| from the supply ramp's end until the ramp current is within 0.5% of its final value | at most 10 | 4.627 | us | ss | 3.2664 | 4.627 | met on the schematic |
+| column_power | at most 300 | 247.92 | uW | tt | 247.92 | 247.92 | met on the schematic |
+| ramp_power | at most 8 | 2.3392 | mW | tt | 2.3392 | 2.3392 | met on the schematic |
 | the real-number model, with block parameters simulated at the same corner, against transistor codes | at most 1 |  | LSB |  |  |  | not measured |
 | worst \|INL\| over all codes, on the model | at most 2 |  | LSB |  |  |  | not measured (stretch) |
 | coherent 1.32 kHz sine at 19.49 kS/s, on the model | at least 56 |  | dB |  |  |  | not measured (stretch) |
 | self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
-| outputs unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
+| outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup and hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | routing, DRC and antenna violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
-| R1: the trim code found at each corner lies inside 8 to 56, leaving range for mismatch | at least 8, at most 56 | 38 |  | ff | 33 | 38 | met on the schematic |
-| R2: the 0.26 V ramp-start jump under full load settles to 0.25 LSB before the first counted strobe | at most 175 | 33.706 | ns | ss | 29.792 | 33.706 | met on the schematic |
-| R2: -0.49 V converts (code about 10) within the conversion rows' 4 LSB, after the jump and blanking | at least -4, at most 4 | 1.76 | LSB | ff | -1.24 | 1.76 | met on the schematic |
+| R1: the trim code found at each corner lies inside 8 to 56, leaving range for mismatch | at least 8, at most 56 | 35 |  | ff | 33 | 35 | met on the schematic |
+| R2: the 0.26 V ramp-start jump under full load settles to 0.25 LSB before the first counted strobe | at most 175 | 30.202 | ns | ss | 25.273 | 30.202 | met on the schematic |
+| R2: -0.49 V converts (code about 10) within the conversion rows' 4 LSB, after the jump and blanking | at least -4, at most 4 | 0.76 | LSB | tt | -0.24 | 0.76 | met on the schematic |
 | R4: +0.1 V reads +102 within 1 LSB about the zero-input code | at least 101.4, at most 103.4 | 103 |  | tt | 103 | 103 | met on the schematic |
 | R4: -0.1 V reads -102 within 1 LSB about the zero-input code | at least -103.4, at most -101.4 | -102 |  | tt | -102 | -102 | met on the schematic |
-| R5: the ramp lines' differential error at TS falling, against their settled value, at +-0.45 V | at most 0.1 | 0.0387 | LSB | ss | 0.0068 | 0.0387 | met on the schematic |
-| R5: the sampling kick of 64 columns settles to 0.1 LSB before TS falls (buffer bench load) | at most 75 | 57.963 | ns | ss | 40.129 | 57.963 | met on the schematic |
-| R6: smallest Vds - Vdsat of the column's saturated devices | at least 50 | 117.04 | mV | ss | 117.04 | 117.04 | met on the schematic |
+| R5: the ramp lines' differential error at TS falling, against their settled value, at +-0.45 V | at most 0.1 | 0.0309 | LSB | ss | 0.0141 | 0.0309 | met on the schematic |
+| R5: the sampling kick of 64 columns settles to 0.1 LSB before TS falls (buffer bench load) | at most 75 | 63.083 | ns | ss | 46.651 | 63.083 | met on the schematic |
+| R6: smallest Vds - Vdsat of the column's saturated devices | at least 50 | 118.3 | mV | ss | 118.3 | 118.3 | met on the schematic |
 | R6: smallest Vds - Vdsat of the buffer's saturated devices | at least 50 | 51.83 | mV | ss | 51.83 | 51.83 | met on the schematic |
 | R7: S1's resistance over 0.55 to 1.3 V | at most 3 | 2.7348 | kohm | ss | 2.7348 | 2.7348 | met on the schematic |
+| hold droop: change of the top-plate difference over the 51.3 us ramp phase, 1.3 V and 0.3 V sampled | at most 0.1 | 0.0078845 | LSB | ff vdd=1.62 | 0.0028671 | 0.0078845 | met on the schematic |
+
+The drawn column (signoff/column.toml, kind analog: KLayout and Magic DRC, netgen LVS,
+capacitance extraction; the planted layout fault caught by LVS), verdict SIGNOFF PASS:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| the drawn column resolves +-0.5 LSB about its own offset, input step to valid held output, extracted | at most 12 | 11.155 | ns | ss | 9.9783 | 11.155 | met on the extracted column |
+| column pitch: the drawn column's width (the dual-slope paper's column is 14 um wide) | at most 14 | 10 | um | the bounding box of column | 10 | 10 | met on the drawn column (stretch) |
 
 The sign-off's verdict is SIGNOFF OPEN: everything that is not met or not built stands in
 [signoff/pending](signoff/pending) with its figure and reason, and CI prints that list.
@@ -87,9 +101,18 @@ machine; about 10 s more to build the logic the first time): a transistor-level 
 2000 devices in ngspice, 28 clocks of 50 ns.
 
 The project needs, on the machine: `signoff` (the sign-off command; only a last line of SIGNOFF
-PASS is signed off), ngspice 45 with its d_cosim and vlnggen, Verilator, Python 3 with pytest (CI
-installs it), and the sky130A kit under $PDK_ROOT. `.ci/run` installs what is missing from the
-package registries, and fails where a tool can't be had.
+PASS is signed off), ngspice 45 with its d_cosim and vlnggen, Verilator, Icarus Verilog, KLayout
+with its Python module (in $PYTHON_EXE), Magic and netgen, Python 3 with pytest (CI installs it),
+and the sky130A kit under $PDK_ROOT. `.ci/run` installs what is missing from the package
+registries, and fails where a tool can't be had.
+
+`make test` signs off two configurations: signoff/column.toml (kind analog: the drawn column, its
+DRC in KLayout and Magic, LVS in netgen, capacitance extraction and its resolve row on the
+extracted netlist) and signoff/skydualramp.toml (kind models: every locked row on the schematic
+channel). Longer runs stay outside CI, each a make target whose result is recorded in docs/:
+`make ramp-tran` (the ramp's transfer at the converter's timing against the static ramp bench),
+`make crossings` and `make drift` (docs/crossings.md), `make full-length` and `make
+trim-mismatch` (docs/notes.md), and `make layout-plot` (docs/column_layout.png).
 
 ## What is where
 
@@ -98,9 +121,10 @@ package registries, and fails where a tool can't be had.
 | spice/ | the blocks, one subcircuit a file: vtoi_servo, ramp_array, ramp_buffer, sampler, preamp, latch; the levels column, ramp_gen, channel; column_load (the bench's 63 lumped columns) |
 | rtl/ | the logic: adc_ctrl (phases, counter with preset and window, blanking, thermometer decoder), code_latch |
 | tb/channel_seq.sv | bench only: the logic's wrapper for d_cosim, the conversion sequence and the trim search task |
-| benches/ | the ngspice decks and the command benches (convert.py: trim, gain, convert, power, demo; channel.py: decks and readings) |
+| benches/ | the ngspice decks and the command benches (convert.py: trim, gain, convert, power, demo, full_length, trim_mismatch; channel.py: decks and readings; ramp_static.py and ramp_decks.py: the ramp bench and its transient check; crossings.toml: the crossings and drift runs) |
 | scripts/ | generators of spice/channel.sp and of the ramp array's files; bench_times.py |
-| signoff/ | the sign-off configuration, the locked limits (a copy, as locked) and the pending list |
+| layout/ | column.py, the drawn column (klayout.db; `make layout` writes build/layout/column.gds), and plot.py |
+| signoff/ | the two sign-off configurations, the locked limits (copies, as locked), ramp_tran.toml (outside CI) and the pending list |
 | tests/ | tests of the project's own measurement code; tests/cases holds their self-made inputs |
 | docs/ | design notes (failures with cause and fix), the review table, the block notes |
 

@@ -51,7 +51,10 @@ run that made it; all are schematic.
    bench's conversions in three runs side by side, each led by the zero input. Measured at tt
    (`signoff sim`, schematic, machine shared with other runs): a gain point 8.3 minutes (was about
    15), of which the trim 5.2; convert 16 minutes of wall time with two runs side by side (24.8
-   CPU-minutes), hence three; the demo 99 s (was over 3 minutes).
+   CPU-minutes), hence three; the demo 99 s (was over 3 minutes). The whole `.ci/run` on a clean
+   clone of 4256c7d then took 56 minutes on 8 cores (376 CPU-minutes in 80 runs: gain 147, ramp
+   102, convert 82; the longest run 15.4 minutes): inside CI's limit, still over the 45-minute bar
+   (attempt 1 of 3; signoff/pending, ci_time).
 9. **A minute of every channel run goes to reading the netlist.** ngspice's `rusage all` after the
    demo deck at tt: 103 s in all, of which subcircuit and parameter expansion 43.9 s and parsing
    9.9 s (304,275 expanded lines: each kit device is a subcircuit), and the transient 56 s (3332
@@ -59,16 +62,36 @@ run that made it; all are schematic.
    runs pays about a minute for each; the convert bench does so only to keep its wall time near 10
    minutes.
 
+10. **The lumped columns' switches opened before the measured column's.** spice/column_load.sp had
+    a faster stand-in driver and 3/0.15 NMOS switches, so the 63 lumped columns let go of the ramp
+    lines before the measured column did: the sampling's share of the gain change from 1.62 to
+    1.98 V read -0.46 % (drift_lines, tt, 0 C, docs/crossings.md). Fix: the lumped load copies the
+    sampler's S1/S2 and their driver (each device once, with m = 63): -0.41 %, the true figure.
+11. **Open: the other columns' charge injection kicks the shared ramp lines.** When TS falls, the
+    63 other columns' S1/S2 inject charge into the lines while each column's own switch is still
+    closing, and the 5 kohm accumulator lets it through: 43 to 62 mV per volt of input on the lines
+    1 ns after TS falls at 1.62 V, 6 to 18 at 1.98 V (drift_lines over tt, ss, ff at 0 and 85 C).
+    The kick is strongly non-linear in the supply, so most of the gain's drift lies below 1.8 V,
+    where the trim is found, and ff at 1.62 V reads high (row gain_error, pending). Measured fix, not
+    yet made: S1/S2's driver turning the NMOS off one inverter before the PMOS (a scratch copy of
+    drift_lines, ff, 0 C: the sampling's share at 1.62 V against 1.8 V from +0.405 % to +0.107 %);
+    it needs one more track in the drawn column's driver region.
+
 ## Open: gain error over supply (row gain_error, pending)
 
-With the trim held from 1.8 V and 27 C (code 35 at tt, 33 at ss, 38 at ff), the gain bench read
-(sign-off run on a clean clone, schematic), at 1.62 V 0 C / 1.62 V 85 C / 1.98 V 0 C / 1.98 V 85 C:
-tt +0.412 / +0.240 / -0.250 / -0.357 %; ss +0.356 / +0.136 / -0.185 / -0.402 %; ff +0.412 / +0.280 /
--0.361 / -0.336 %. The gain falls by about 0.7 % from 1.62 to 1.98 V, against a +-0.4 % row.
+With the trim held from 1.8 V and 27 C, the gain bench read at 1.62 V 0 C / 1.62 V 85 C / 1.98 V
+0 C / 1.98 V 85 C (sign-off run on a clean clone of an earlier commit, schematic): tt +0.412 /
++0.240 / -0.250 / -0.357 %; ss +0.356 / +0.136 / -0.185 / -0.402 %; ff +0.412 / +0.280 / -0.361 /
+-0.336 %, against a +-0.4 % row. Three attempts are recorded:
 
-Attempt 1 (analysis, no change made): the ramp generator's share, a DC sweep of the supply with the
-servo and the array at code 0 (scratch deck, tt): IRAMP rose from 6.7473 to 6.7624 uA (+0.22 %) and
-the falling ramp's full swing from 506.57 to 507.78 mV (+0.24 %) from 1.62 to 1.98 V. So the
-generator accounts for about a third of the drift; the rest lies in the column's sampling (the
-top-plate junction capacitance and the switches' charge injection both move with the supply) and
-is not yet measured apart. Attempts 2 and 3 are still to be made.
+1. Analysis: the generator's share, a DC sweep of the supply with the servo and the array at code 0
+   (scratch deck, tt): IRAMP +0.22 %, the falling ramp's full swing +0.24 % from 1.62 to 1.98 V.
+2. The generator mended: the servo's output mirror of standard-Vt 0.5/8 units with lvt 1/4
+   cascodes, R_N at 14 um, MP0/MP1 10.8/4 (scripts/gen_ramp.py): its share from -0.20..-0.26 % to
+   -0.06..-0.08 % (drift_ramp over tt, ss, ff, 0 and 85 C; docs/crossings.md).
+3. The sampling's share measured apart (drift_column, drift_lines) and the lumped load made to open
+   with the measured column (item 10); gain bench after 2 and 3, `signoff sim ... gain`, schematic:
+   tt 1.62 V 0 C +0.348 %, tt 1.98 V 85 C -0.254 %, ss 1.62 V 0 C +0.195 %, ss 1.98 V 85 C
+   -0.297 %, ff 1.62 V 0 C +0.518 %, ff 1.62 V 85 C +0.482 % (docs/crossings.md). The ff points
+   at 1.62 V miss; the next change is the sampler's (item 11). This commit's clean-clone sign-off
+   run gives all twelve points (README).
