@@ -95,3 +95,27 @@ With the trim held from 1.8 V and 27 C, the gain bench read at 1.62 V 0 C / 1.62
    -0.297 %, ff 1.62 V 0 C +0.518 %, ff 1.62 V 85 C +0.482 % (docs/crossings.md). The ff points
    at 1.62 V miss; the next change is the sampler's (item 11). This commit's clean-clone sign-off
    run gives all twelve points (README).
+
+## The trim under mismatch (make trim-mismatch)
+
+`make trim-mismatch` on a clean clone of 4256c7d (`signoff sim signoff/skydualramp.toml
+trim_mismatch --corner tt --samples 4`, schematic, 4 fixed-seed mismatch samples of the whole
+channel at tt, 1.8 V, 27 C; about 11 CPU-minutes a sample): each sample finds its trim code, then
+converts 0, -0.45 and +0.45 V with it held; the gain error is read from located crossings, the
++-0.45 V errors after subtracting the zero-input code.
+
+| sample | trim code | span at code 32 | zero-input code | -0.45 V | +0.45 V | gain error | +-0.45 V error |
+|---|---|---|---|---|---|---|---|
+| 1 | 56 | 949 | 509 | 49 | 971 | +0.012 % | 1.2 LSB |
+| 2 | 51 | 943 | 515 | 54 | 975 | +0.011 % | 0.8 LSB |
+| 3 | 27 | 916 | 508 | 48 | 969 | -0.013 % | 0.8 LSB |
+| 4 | 30 | 919 | 510 | 51 | 970 | -0.244 % | 1.8 LSB |
+
+Every sample trimmed and converted within the conversion rows' 4 LSB. Two findings stay open
+(signoff/pending, trim_mismatch): the trim codes spread 27 to 56 (sigma 14.6 codes, about 1.8 % of
+gain), and sample 1 found 56, the top of the 8-to-56 range that review R1 keeps for mismatch, so
+mismatch takes about the whole range that the nominal corners leave (33 to 35); and sample 4 reads
+-0.244 % after its own trim, where one trim step is 0.125 % (the trim's quantization leaves at most
+0.063 %), so a trim step is not the same size at every code there, or the span read from two codes
+and the located crossings disagree by more than a code in that sample. Not yet analysed.
+
