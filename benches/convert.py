@@ -113,9 +113,15 @@ def simulate(name, text, folder, sequence):
     return finish(start(name, text, folder, sequence))
 
 
+def conversions(inputs, half, tail):
+    """One conversion of each input, in a window of +-`half` codes about its ideal code, ended
+    `tail` codes after its hit (0: run to its end)."""
+    return [ch.Conversion(v, *ch.window_for(ideal_code(v), half), tail) for v in inputs]
+
+
 def trim_conversions():
     """The trim task's two conversions, -0.45 V and +0.45 V, in +-32-code windows."""
-    return [ch.Conversion(v, *ch.window_for(ideal_code(v), TRIM_HALF), TAIL) for v in (-0.45, 0.45)]
+    return conversions((-0.45, 0.45), TRIM_HALF, TAIL)
 
 
 def trim(folder):
@@ -150,7 +156,7 @@ def held_run(folder, name, inputs, code, tail):
     """Convert `inputs` with the trim held at `code`, each in a +-12-code window ended `tail` codes
     after its hit; returns the conversions, their (code, hit) and, for each, the located crossing
     from the top-plate differences read before its counted strobes (review R11)."""
-    convs = [ch.Conversion(v, *ch.window_for(ideal_code(v), HALF), tail) for v in inputs]
+    convs = conversions(inputs, HALF, tail)
     text = ch.deck(env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), convs, trim_code=code, extra_control=save_tops())
     run, out = simulate(name, text, folder, ch.sequence_hex(convs, code))
     codes, runs, _ = ch.read_log(out, convs)
@@ -181,7 +187,7 @@ def trim_mismatch(folder):
     inputs = [0.0, -0.45, 0.45]
     _, codes, cross = held_run(folder, "held", inputs, code, GAIN_TAIL)
     errors = ch.input_errors(inputs, [c for c, _ in codes])
-    for v, (c, hit) in zip(inputs, codes):
+    for v, (c, _) in zip(inputs, codes):
         print(f"code_{'m' if v < 0 else 'p'}{abs(v) * 1000:04.0f} = {c}")
     print(f"error_pct = {ch.gain_error_pct(cross[1], cross[2], -0.45, 0.45):.4f}")
     print(f"fs_error_lsb = {ch.worst(errors, [-0.45, 0.45]):.3f}")
@@ -208,7 +214,7 @@ def convert(folder):
     code = trim(folder)
     started, runs = [], []
     for k, inputs in enumerate(CONVERT_RUNS):
-        convs = [ch.Conversion(v, *ch.window_for(ideal_code(v), HALF), TAIL) for v in inputs]
+        convs = conversions(inputs, HALF, TAIL)
         text = ch.deck(env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), convs, trim_code=code, extra_control=save_tops())
         started.append(start(f"convert{k}", text, folder, ch.sequence_hex(convs, code)))
         runs.append((inputs, convs))
@@ -269,7 +275,7 @@ def sampled_ramp(run, inputs, convs, ran):
 
 
 def power(folder):
-    convs = [ch.Conversion(v, *ch.window_for(ideal_code(v), HALF)) for v in (0.0, 0.25)]
+    convs = conversions((0.0, 0.25), HALF, 0)
     starts, end = ch.starts(convs)
     extra = (f"meas tran iddr avg i(vddr) from={starts[0]:.4e} to={end:.4e}\n"
              f"meas tran iddc avg i(vddc) from={starts[0]:.4e} to={end:.4e}\n"

@@ -91,14 +91,7 @@ def instance():
         raise SystemExit("ramp_decks: spice/ramp_gen.sp's ports are not the ones this script wires")
     pins = ["vdd", "0", "ib_srv", "ib_bufp", "ib_bufn", "vref"] + ["trim%d" % k for k in range(6)]
     pins += inputs() + ["rp", "rn", "gen_p", "gen_n", "ramp_gen"]
-    lines, line = [], "xgen"
-    for p in pins:
-        if len(line) + len(p) + 1 > 96:
-            lines.append(line)
-            line = "+"
-        line += " " + p
-    lines.append(line)
-    return "\n".join(lines) + "\n"
+    return wrap("xgen", pins) + "\n"
 
 
 def wrap(head, items):

@@ -76,6 +76,9 @@ module channel_seq (
     logic        moved;             // sel has moved on for this conversion
     logic [5:0]  sel;
     logic        fin;
+    logic        more;              // another conversion follows this one in the list
+
+    assign more = seq[k + 6'd2] != 24'd0 && k != 6'd62;
 
     always_comb begin
         tail     = seq[k + 6'd1][23:20];
@@ -112,7 +115,7 @@ module channel_seq (
                 nh  <= {1'b0, count - preset};
             end
             // clock 2 + wlen_eff is the next clock 0: move the input at clock wlen_eff - 1
-            if (!moved && ck >= 11'd2 && ck + 11'd2 >= wlen_eff && seq[k + 6'd2] != 24'd0 && k != 6'd62) begin
+            if (!moved && ck >= 11'd2 && ck + 11'd2 >= wlen_eff && more) begin
                 moved <= 1'b1;
                 sel   <= sel + 6'd1;
             end
@@ -129,7 +132,7 @@ module channel_seq (
         end else if (done) begin
             $display("SEQ conv=%0d preset=%0d window=%0d run=%0d code=%0d hit=%0d",
                      k, seq[k + 6'd1][19:10], seq[k + 6'd1][9:0], wlen_eff, code, hit);
-            if (seq[k + 6'd2] != 24'd0 && k != 6'd62) k <= k + 6'd1;
+            if (more) k <= k + 6'd1;
             else fin <= 1'b1;
             if (searching && k == 6'd0) begin
                 lo      <= code;
