@@ -31,7 +31,7 @@ demo: logic
 	@DEMO_VIN="$(VIN)" signoff sim $(CONFIG) demo --corner tt
 
 # Outside CI, their results recorded in docs/notes.md: a full-length conversion (1026 clocks, about
-# 50 minutes on one core) against a preset window, and the trim under mismatch (4 fixed-seed samples
+# 80 CPU-minutes on a shared machine) against a preset window, and the trim under mismatch (4 fixed-seed samples
 # of the whole channel at tt, about 8 minutes each).
 full-length: logic
 	signoff sim $(CONFIG) full_length --corner tt

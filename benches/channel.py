@@ -125,7 +125,6 @@ def deck(header, netlist, conversions, trim_code=None, stop=None, extra_control=
     return f"""* skydualramp channel transient (written by benches/channel.py)
 .include "{header}"
 .include "{netlist}"
-.include "{ROOT}/spice/column.sp"
 .include "{ROOT}/spice/ramp_gen.sp"
 .include "{ROOT}/spice/channel.sp"
 .include "{ROOT}/spice/column_load.sp"

@@ -106,12 +106,16 @@ eloop dcl 0 pnr por 0
 set num_threads=1
 let h = 0.48828e-3
 * (vectors belong to one run's plot: values carried across runs are kept as variables, set ...)
+* The offset runs read only the held decision at 198 ns: their step is left to the truncation-error
+* control with at most 0.5 ns (the resolve runs keep 0.05 ns, as they time an edge). On the drawn
+* column (extracted) at ss, samples 1 and 12 gave the same offset_mv, resolve_ns and headroom_mv
+* to every printed digit with 0.1 ns and 0.5 ns, in 44 s of CPU time against 80 s (sample 1).
 * ---- runs 1 and 2: the ends of the search, -10 mV (must decide low) and +10 mV (high) ----
 alterparam xst = 0
 alterparam xa = -10m
 alterparam xb = -10m
 reset
-tran 0.1n 200n 0 0.1n
+tran 0.5n 200n 0 0.5n
 let vh = v(vdd)[0]/2
 set vhv = "$&vh"
 meas tran dlo find v(comp) at=198n
@@ -120,7 +124,7 @@ set oklov = "$&oklo"
 alterparam xa = 10m
 alterparam xb = 10m
 reset
-tran 0.1n 200n 0 0.1n
+tran 0.5n 200n 0 0.5n
 meas tran dhi find v(comp) at=198n
 let okhi = dhi gt $vhv
 set okhiv = "$&okhi"
@@ -133,7 +137,7 @@ repeat 11
   alterparam xa = $midv
   alterparam xb = $midv
   reset
-  tran 0.1n 200n 0 0.1n
+  tran 0.5n 200n 0 0.5n
   meas tran dmid find v(comp) at=198n
   if dmid gt $vhv
     set hiv = "$midv"

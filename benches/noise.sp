@@ -16,9 +16,10 @@
 *   input_mv   the root-sum-square of column_and_ramps_mv and ktc_mv.  The bench's own resistors (ramp line, VCM feed, DC bias of the
 *              floating top plates) are noiseless (noisy=0) so that only the column's devices count.
 * No KLU (it breaks .noise).
-.include spice/sampler.sp
-.include spice/preamp.sp
-.include spice/latch.sp
+* The columns are the drawn one as signoff supplies it (extracted); the bench reaches their top
+* plates and preamp outputs by hierarchical name (xcol.topp), which ngspice's flattening of the
+* subcircuit joins to the column's own nets.
+.include spice/column.sp
 
 vdd vdd 0 {vdd}
 ib vdd ib dc 10u
@@ -35,19 +36,17 @@ vts ts 0 0
 * a lone Cs for its value at the corner
 vcs csref 0 dc 0 ac 1
 xcref csref 0 sky130_fd_pr__cap_mim_m3_1 w=3.45 l=138.61
-* CK low (latch in reset), RST low
-vck ck 0 0
+* CLK high: the column's CK low, the latch in reset; RST low
+vclk clk 0 {vdd}
 vrst rst 0 0
 * DC path for the floating top plates in hold (noiseless, 1 Gohm: no effect above 1 kHz)
-rbp topp vcm 1g noisy=0
-rbn topn vcm 1g noisy=0
-xs vdd 0 vip vin vcm ramp_p ramp_n ts topp topn gp gn sampler
-xp vdd 0 ib gn gp po pn preamp
-xl vdd 0 ck rst po pn comp latch
+rbp xcol.topp vcm 1g noisy=0
+rbn xcol.topn vcm 1g noisy=0
+xcol vdd 0 ib vcm vip vin ramp_p ramp_n ts clk rst comp column
 ccomp comp 0 5f
 
 * ---- the ramp generator's part: servo, array, buffers at code 512 ----
-* A second column (xs2, xp2, xl2) rides the generator's loaded lines instead of ideal sources, so
+* A second column (xcol2) rides the generator's loaded lines instead of ideal sources, so
 * its .noise holds the ramps' noise as the preamp filters it, plus the preamp's own. The ramps'
 * differential noise moves the crossing one for one with the input, times a = Cs/(Cs + Cp).
 * The input for the gain is an AC source in series with that column's RAMP_P feed.
@@ -221,11 +220,9 @@ cb64p gp64 0 1.28p
 cb64n gn64 0 1.28p
 ib2 vdd ib2 dc 10u
 vacr rp_col gp64 dc 0 ac 1
-rbp2 topp2 vcm 1g noisy=0
-rbn2 topn2 vcm 1g noisy=0
-xs2 vdd 0 vip vin vcm rp_col gn64 ts topp2 topn2 gp2 gn2 sampler
-xp2 vdd 0 ib2 gn2 gp2 po2 pn2 preamp
-xl2 vdd 0 ck rst po2 pn2 comp2 latch
+rbp2 xcol2.topp vcm 1g noisy=0
+rbn2 xcol2.topn vcm 1g noisy=0
+xcol2 vdd 0 ib2 vcm vip vin rp_col gn64 ts clk rst comp2 column
 ccomp2 comp2 0 5f
 
 .control
@@ -234,13 +231,13 @@ echo "noise: an estimate, preamp .noise over its bandwidth plus kT/C of the two 
 * ---- preamp in the hold state ----
 op
 ac lin 1 100k 100k
-let gx = abs(v(po) - v(pn))/0.985
-let gx2 = abs(v(po2) - v(pn2))/0.985
+let gx = abs(v(xcol.po) - v(xcol.pn))/0.985
+let gx2 = abs(v(xcol2.po) - v(xcol2.pn))/0.985
 set gx2v = "$&gx2"
 let cs = imag(-i(vcs))/(2*pi*100k)
 set gxv = "$&gx"
 set csv = "$&cs"
-noise v(po,pn) vrp dec 20 1k 10g
+noise v(xcol.po,xcol.pn) vrp dec 20 1k 10g
 * onoise_total is the integrated output noise in V rms
 let pre = onoise_total/$gxv*1000
 set prev = "$&pre"
@@ -254,7 +251,7 @@ echo "temperature (K): $&tk, Cs (fF): $&csf"
 echo "ktc_mv = $&ktc"
 set ktcv = "$&ktc"
 * ---- the column on the generator's lines: ramps and preamp together, as the preamp filters them ----
-noise v(po2,pn2) vacr dec 20 1k 10g
+noise v(xcol2.po,xcol2.pn) vacr dec 20 1k 10g
 let comb = onoise_total/$gx2v*1000
 set combv = "$&comb"
 echo "column_and_ramps_mv = $combv"

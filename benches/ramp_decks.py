@@ -199,7 +199,8 @@ def static_deck():
            "* unbiased, unused) at every step; ramp_ends.txt: the same at codes 0 and 1023, biased;",
            "* benches/ramp_dnl.py reads both. headroom_mv: the smallest Vds - Vdsat of the",
            "* array's saturated devices (reference, pedestals, the units and cascodes of cells T0, T63,",
-           "* T126, B0, B1, B2) over the whole sweep.",
+           "* T126, B0, B1, B2) over the whole sweep. ramp_nodesets.spice (written by ramp_static.py",
+           "* from this circuit's operating point at code 0) guides the sweep's restarts from scratch.",
            ".include spice/ramp_gen.sp", COMMON, SERVO_BIAS,
            "* the step counter (the swept variable) and the code it stands for",
            "vs vs 0 0",
@@ -211,6 +212,7 @@ def static_deck():
         out.append("r%s %sd %s 1k" % (n, n, n))
     out.append(instance())
     out.append(LOAD)
+    out.append(NODESET_INCLUDE)
     first = [x for x, c in code if c == 0.0][0]
     out.append(STATIC_CONTROL % (nsteps, first, first, nsteps, nsteps))
     return "\n".join(out) + "\n"
@@ -231,6 +233,18 @@ def save_lines():
         vecs += ["@m.%s[vds]" % d, "@m.%s[vdsat]" % d]
     return wrap("save", vecs)
 
+
+# The nodesets (benches/ramp_static.py writes them into the run folder from the same circuit's
+# operating point at code 0): ngspice holds them only while it solves a point from scratch (the
+# sweep's first point, and the restart after a point on which Newton did not converge), and lets
+# them go before that point converges, so no read depends on them.
+NODESET_FILE = "ramp_nodesets.spice"
+NODESET_INCLUDE = """\
+* guesses for the sweep's restarts from scratch: every node of the generator that the code does not
+* move, at its value at code 0 in this run's corner (benches/ramp_static.py); without them each
+* restart was a gmin stepping of about 550 Newton iterations, at every T cell's flip at ss
+.include %s
+""" % NODESET_FILE
 
 STATIC_CONTROL = """\
 * abstol 0.1 nA (default 1 pA): 0.25 uV at 2.5 kohm, far below the 5 uV (0.01 LSB) that DNL needs

@@ -4,7 +4,7 @@
 *                 to 1.3 V, TS high (sampling), from a DC sweep with 1 uA forced through S1
 *                 (the row of R7 is at ss, 1.62 V, 0 C).
 *   cp_ff         top-plate capacitance Cp that samples the input (junctions, switch channel charge,
-*                 wiring; the preamp is not instantiated: its gates are held at VCM while sampling),
+*                 wiring, S5/S6 and the preamp gates behind them, which S3/S4 hold at VCM while sampling),
 *                 from the attenuation a = Cs/(Cs + Cp) as the converter sees it: two transients sample
 *                 VIP = 0.75 V and 0.85 V (TS falls at 100 ns), then RAMP_N steps by 10 mV at 200 ns.
 *                 1/a = (change of the held TOPP per volt of VIP) / (change of TOPP per volt of
@@ -17,9 +17,11 @@
 *                 droop_abs_lsb is its magnitude (row hold_droop); droop_p_lsb and droop_n_lsb are
 *                 each plate's own change. The ramps stand still here (code 512): the top plates'
 *                 leakage is read at their sampled levels.
-* The sampler is loaded with 3 fF per gate node for its own wiring (inside sampler.sp) and nothing
-* else; VCM 0.8 V through 50 ohm; RAMP_P/RAMP_N at the code-512 level through 125 ohm.
-.include spice/sampler.sp
+* The sampler is the drawn column's, as signoff supplies it (extracted wiring), with the preamp on
+* its gate nodes and the latch in reset (CLK high); VCM 0.8 V through 50 ohm; RAMP_P/RAMP_N at the
+* code-512 level through 125 ohm. The bench reaches the top plates by hierarchical name
+* (xcol.topp), which ngspice's flattening of the subcircuit joins to the column's own nets.
+.include spice/column.sp
 
 .param vipdc = 0.8
 .param vindc = 0.8
@@ -39,8 +41,12 @@ vin vin 0 dc {vindc}
 vts tss 0 pwl(0 {vdd} 100n {vdd} 101n {tsend})
 rts tss ts 1k
 * 1 uA forced from TOPP back into VIP's source through S1 (Ron = V(TOPP) - V(VIP) over 1 uA)
-itest vip topp dc 0
-xs vdd 0 vip vin vcm ramp_p ramp_n ts topp topn gp gn sampler
+itest vip xcol.topp dc 0
+ib vdd ib dc 10u
+vclk clk 0 {vdd}
+vrst rst 0 0
+xcol vdd 0 ib vcm vip vin ramp_p ramp_n ts clk rst comp column
+ccomp comp 0 5f
 * a lone Cs for reference
 vcs csref 0 dc 0 ac 1
 xcref csref 0 sky130_fd_pr__cap_mim_m3_1 w=3.45 l=138.61
@@ -50,7 +56,7 @@ set num_threads=1
 * ---- Ron of S1 over 0.55 to 1.3 V ----
 alter itest dc = 1u
 dc vip 0.55 1.3 0.01
-let ron = (v(topp) - v(vip))/1u
+let ron = (v(xcol.topp) - v(vip))/1u
 meas dc ronmax max ron
 let ronk = ronmax/1000
 echo "ron_max_kohm = $&ronk"
@@ -67,8 +73,8 @@ alterparam vipdc = 0.75
 alterparam rstep = 10m
 reset
 tran 0.1n 300n 0 0.2n
-meas tran ta1 find v(topp) at=190n
-meas tran ta2 find v(topp) at=290n
+meas tran ta1 find v(xcol.topp) at=190n
+meas tran ta2 find v(xcol.topp) at=290n
 meas tran ra1 find v(ramp_n) at=190n
 meas tran ra2 find v(ramp_n) at=290n
 let gr = (ta2 - ta1)/(ra2 - ra1)
@@ -78,7 +84,7 @@ set ta1v = "$&ta1"
 alterparam vipdc = 0.85
 reset
 tran 0.1n 300n 0 0.2n
-meas tran tb1 find v(topp) at=190n
+meas tran tb1 find v(xcol.topp) at=190n
 let gi = (tb1 - $ta1v)/0.1
 let ainv = gi/$grv
 let cpf = $csv*(ainv - 1)*1e15
@@ -94,10 +100,10 @@ reset
 * (design note).  A smaller gmin leaves the devices' own leakage.
 option gmin=1e-17
 tran 10n 51.7u
-meas tran dp1 find v(topp) at=0.3u
-meas tran dp2 find v(topp) at=51.6u
-meas tran dn1 find v(topn) at=0.3u
-meas tran dn2 find v(topn) at=51.6u
+meas tran dp1 find v(xcol.topp) at=0.3u
+meas tran dp2 find v(xcol.topp) at=51.6u
+meas tran dn1 find v(xcol.topn) at=0.3u
+meas tran dn2 find v(xcol.topn) at=51.6u
 let sc = 1/976.6u
 let drp = (dp2 - dp1)*sc
 let drn = (dn2 - dn1)*sc

@@ -13,7 +13,8 @@
 # Each transistor row has its fingers across the column (poly vertical); source and drain columns
 # run on li1 to horizontal met1 bars above or below the diffusion; gates are poly bars contacted at
 # the row's ends.  Every net that leaves a row runs on a vertical met2 track of its own (17 tracks,
-# 0.42 um pitch, symmetric about the centre line); a via1 joins a bar to its net's track.  Global
+# 0.42 um pitch, symmetric about the centre line, and in the driver region one more, track -1, left
+# of track 0); a via1 joins a bar to its net's track.  Global
 # inputs (VDD, VSS, IB, VCM, TS, CLK, RST) are met3 straps across the whole width, as in an array;
 # VIP and VIN leave at the top between the capacitors, COMP at the bottom.
 # Matching: the two capacitors and their top-plate wiring are mirror images; every differential
@@ -33,7 +34,7 @@ TRK_W = 0.28                   # met2 track width
 
 
 def tx(k):
-    """x of met2 track k (0..16), symmetric about the centre line."""
+    """x of met2 track k (0..16, symmetric about the centre line; -1 in the driver region only)."""
     return 5.0 + 0.42 * (k - 8)
 
 
@@ -291,8 +292,9 @@ TRACK = {
     # preamp (P2 loads, N1)
     "A2N": 3, "A2P": 13, "A1N": 4, "A1P": 12, "IB": 6, "T3": 7, "T1": 8, "T2": 9,
     "GP": 1, "GN": 15,
-    # sampler driver (N1 top, P1 bottom)
-    "D1": 3, "N1": 4, "TS": 8, "N2": 12, "D2": 13,
+    # sampler driver (N1 top, P1 bottom); S12X, the NAND's output, is one net more than the 17
+    # tracks hold there: track -1, outside VSS's track 0, from the NAND's NMOS row to its PMOS row
+    "D1": 3, "N1": 4, "TS": 8, "N2": 12, "D2": 13, "S12X": -1,
     # sampler switches (P1 top, N3) and their gate lines
     "TOPP": 3, "VIP": 4, "S12": 5, "S34": 6, "S56": 7, "VCM": 8,
     "S56B": 9, "S34B": 10, "S12B": 11, "VIN": 12, "TOPN": 13,
@@ -409,8 +411,12 @@ def n1_rows(c, y):
               {"LL": "TS", "UR": "N1"}, up=["D1"], track=t, name="xq1n xq2n") + 0.3
     y = c.row(y, "n", 1.0, [(0.42, ["N2", "LL", "VSS", "UR", "D2"])],
               {"LL": "D1", "UR": "N2"}, up=["D2"], track=t, name="xq3n xq4n") + 0.3
-    y = c.row(y, "n", 0.15, [(1, ["S12B", "LL", None, "UR", "VSS"]), (1, ["S12", "LR", "VSS"])],
-              {"LL": "TS", "UR": "D2", "LR": "S12B"}, up=["S12"], track=t, name="xa1n xa2n xa3n") + 0.3
+    # NAND (TS, D2) to S12X, then the inverters S12X to S12 and S12 to S12B; S12X's bar is the row's
+    # top one, so that no other gate's riser crosses it where it meets its track (-1) at the left end
+    y = c.row(y, "n", 0.15, [(1, ["S12X", "LL", None, "LR", "VSS"]), (1, ["VSS", "UL", "S12"]),
+                             (1, ["VSS", "UR", "S12B"])],
+              {"LL": "TS", "LR": "D2", "UL": "S12X", "UR": "S12"}, up=["S12", "S12B"], track=t,
+              name="xa1n xa2n xa3n xa4n") + 0.3
     y = c.row(y, "n", 0.15, [(0.5, ["S34B", "LL", "VSS", "UR", "S34"])],
               {"LL": "D1", "UR": "S34B"}, track=t, name="xb1n xb2n") + 0.3
     y = c.row(y, "n", 0.15, [(0.5, ["S56", "LL", "VSS", "UR", "S56"]), (0.5, ["VSS", "LR", "S56B"])],
@@ -418,15 +424,18 @@ def n1_rows(c, y):
     return y
 
 
-def switch_rows(c, y, kind, l, w12, w36, g12, g34, g56, lvt=True, order=("12", "3456")):
+def switch_rows(c, y, kind, l, w12, w36, g12, g34, g56, lvt=True, order=("12", "3456"), l12=None,
+                nf12=2):
     """The transmission gates' halves of one kind: S1/S2 (TOPP-VIP, TOPN-VIN) and S5, S3, S4, S6
     in one diffusion (TOPP | GP | VCM | GN | TOPN).  Each gate is contacted at both ends, its poly
-    and met1 bars crossing both halves alike."""
+    and met1 bars crossing both halves alike.  S1/S2: nf12 fingers (1 or 2) of w12 by l12 (default
+    l) a side, mirror images (one finger: TOPP | VIP and VIN | TOPN)."""
     t = TRACK
+    s1 = ["TOPP", "LL", "VIP", "LL", "TOPP"] if nf12 == 2 else ["TOPP", "LL", "VIP"]
+    s2 = ["TOPN", "LR", "VIN", "LR", "TOPN"] if nf12 == 2 else ["VIN", "LR", "TOPN"]
     for o in order:
         if o == "12":
-            y = c.row(y, kind, l, [(w12, ["TOPP", "LL", "VIP", "LL", "TOPP"]),
-                                   (w12, ["TOPN", "LR", "VIN", "LR", "TOPN"])],
+            y = c.row(y, kind, l12 or l, [(w12, s1), (w12, s2)],
                       {"LL": g12, "LR": g12}, up=["TOPP", "TOPN"], lvt=lvt, track=t,
                       name=f"s1 s2 {kind}") + 0.3
         elif g34 is not None:
@@ -441,26 +450,30 @@ def switch_rows(c, y, kind, l, w12, w36, g12, g34, g56, lvt=True, order=("12", "
 
 
 def p1_rows(c, y):
-    """Sampler driver PMOS, then the switches' PMOS halves (S1/S2 lvt 6/0.35 as two 3 um fingers;
-    S5, S6 lvt 1/0.35; S3 and S4 are NMOS alone)."""
+    """Sampler driver PMOS, then the switches' PMOS halves (S1/S2 lvt 15/0.6, one finger each, as in
+    the schematic: the lvt pfet's hold leakage falls with L and is larger per finger at narrow
+    width; S5, S6 lvt 1/0.35; S3 and S4 are NMOS alone)."""
     t = TRACK
     y = c.row(y, "p", 1.0, [(0.84, ["N1", "LL", "VDD", "UR", "D1"])],
               {"LL": "TS", "UR": "N1"}, up=["D1"], track=t, name="xq1p xq2p") + 0.3
     y = c.row(y, "p", 1.0, [(0.84, ["N2", "LL", "VDD", "UR", "D2"])],
               {"LL": "D1", "UR": "N2"}, up=["D2"], track=t, name="xq3p xq4p") + 0.3
-    y = c.row(y, "p", 0.15, [(1, ["S12B", "LL", "VDD", "UR", "S12B"]), (2, ["S12", "LR", "VDD"])],
-              {"LL": "TS", "UR": "D2", "LR": "S12B"}, up=["S12"], track=t, name="xa1p xa2p xa3p") + 0.3
+    y = c.row(y, "p", 0.15, [(1, ["S12X", "LL", "VDD", "LR", "S12X"]), (2, ["VDD", "UL", "S12"]),
+                             (2, ["VDD", "UR", "S12B"])],
+              {"LL": "TS", "LR": "D2", "UL": "S12X", "UR": "S12"}, up=["S12", "S12B"], track=t,
+              name="xa1p xa2p xa3p xa4p") + 0.3
     y = c.row(y, "p", 0.15, [(1, ["S34B", "LL", "VDD", "UR", "S34"]), (1, ["VDD", "LR", "S56B"])],
               {"LL": "D1", "UR": "S34B", "LR": "S56"}, up=["S56B"], track=t, name="xb1p xb2p xc3p") + 0.3
     y = c.row(y, "p", 0.15, [(2, ["VDD", "LL", None, "UR", "S56"])],
               {"LL": "TS", "UR": "D2"}, track=t, name="xc1p xc2p") + 0.3
-    return switch_rows(c, y, "p", 0.35, 3, 1, "S12B", None, "S56B", order=("3456", "12"))
+    return switch_rows(c, y, "p", 0.35, 15, 1, "S12B", None, "S56B", order=("3456", "12"), l12=0.6,
+                       nf12=1)
 
 
 def n3_rows(c, y):
-    """The switches' NMOS halves next to the capacitors (S1/S2 lvt 5.5/0.15 as two 2.75 um
-    fingers; S3 to S6 lvt 1/0.15)."""
-    return switch_rows(c, y, "n", 0.15, 2.75, 1, "S12", "S34", "S56", order=("12", "3456"))
+    """The switches' NMOS halves next to the capacitors (S1/S2 lvt two 5/0.15 fingers each;
+    S3 to S6 lvt 1/0.15)."""
+    return switch_rows(c, y, "n", 0.15, 5, 1, "S12", "S34", "S56", order=("12", "3456"))
 
 
 def build():

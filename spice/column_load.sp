@@ -17,17 +17,20 @@ cbn RAMP_P VSS 1.26p
 * series with Cs while the ramps run)
 ctp TOPP VSS 0.95p
 ctn TOPN VSS 0.95p
-* S1, S2 x 63: lvt nfet 5.5/0.15 and lvt pfet 6/0.35, the sampler's S1, S2 (spice/sampler.sp).
+* S1, S2 x 63: lvt nfet 2 x 5/0.15 and lvt pfet 15/0.6, the sampler's S1, S2 (spice/sampler.sp).
 * Their size and timing set what the 63 switches inject into their top plates as TS falls, and so
 * the kick on the ramp lines that the measured column samples at the same instant: every column's
 * S1 opens together in the macro, so the lumped ones must open when the measured one does.
-xs1n VIP S12  TOPP VSS sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.15 m=63 ad=1.6 as=1.6 pd=11.58 ps=11.58
-xs1p VIP S12B TOPP VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=63 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xs2n VIN S12  TOPN VSS sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.15 m=63 ad=1.6 as=1.6 pd=11.58 ps=11.58
-xs2p VIN S12B TOPN VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=63 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xs1na VIP S12  TOPP VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=63 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xs1nb VIP S12  TOPP VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=63 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xs1p  VIP S12B TOPP VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=0.6 m=63 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xs2na VIN S12  TOPN VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=63 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xs2nb VIN S12  TOPN VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=63 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xs2p  VIN S12B TOPN VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=0.6 m=63 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * driver: the sampler's own S1 driver, 63 copies of each device (m = 63 on kit devices): TS through
-* four slow inverters to D2, S12B = NAND(TS, D2), S12 = NOT(S12B), so that the lumped switches open
-* and close when the measured column's do, and TS carries the gate load of 63 more columns.
+* four slow inverters to D2, S12X = NAND(TS, D2), S12 = NOT(S12X) on the NMOS halves, S12B = NOT(S12)
+* on the PMOS halves (the NMOS halves open first), so that the lumped switches open and close when
+* the measured column's do, and TS carries the gate load of 63 more columns.
 * (The former stand-in, a fast two-inverter driver and 3/0.15 NMOS switches, opened the lumped
 * switches before the measured one: the column's gain change from 1.62 to 1.98 V on the buffered
 * lines read -0.46 % against -0.41 % with this copy, tt, 0 C; docs/crossings.md.)
@@ -39,10 +42,12 @@ xq3n N2  D1  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=63 ad=0.12 as=0.12 pd=
 xq3p N2  D1  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 m=63 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xq4n D2  N2  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=63 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xq4p D2  N2  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 m=63 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xa1p S12B TS  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=63 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xa2p S12B D2  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=63 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xa1n S12B TS  NA  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=63 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa1p S12X TS  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=63 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa2p S12X D2  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=63 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa1n S12X TS  NA  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=63 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xa2n NA   D2  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=63 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xa3p S12  S12B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=63 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa3n S12  S12B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=63 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa3p S12  S12X VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=63 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa3n S12  S12X VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=63 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa4p S12B S12 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=63 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa4n S12B S12 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=63 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends column_load

@@ -93,3 +93,58 @@ def test_the_decks_wire_ramp_gen_by_its_own_port_list():
     ports = ramp_decks.gen_ports()
     assert ports[:6] == ["VDD", "VSS", "IB_SRV", "IB_BUFP", "IB_BUFN", "VREF"]
     assert ports[-4:] == ["RP", "RN", "RAMP_P", "RAMP_N"] and len(ports) == 6 + 6 + 130 + 4
+
+
+OP_PRINT = """Circuit: ramp bench
+xgen.iramp = 4.0086109548e-01
+xgen.xarr.vc = 6.9027155945e-01
+xgen.xsrv.s = 5.0011800000e-01
+xgen.xarr.xt63.x = 1.2656000000e+00
+xgen.xarr.xt63.y = 7.8075115466e-01
+xgen.xarr.xt63.gp = 1.6200000000e+00
+xgen.xarr.xrlp1a.rb = 3.7e-01
+xgen.xarr.rp1 = 2.5e-01
+rp = 3.7976429622e-01
+t5 = 0.0000000000e+00
+t5d = 0.0000000000e+00
+vdd#branch = -2.787492820e-04
+m.xgen.xbufp.xm0.msky130_fd_pr__pfet_01v8_lvt#dbody = 1.6e+00
+xgen.xbufp.tail = 1.2e+00
+Total iterations = 483
+"""
+
+
+def test_nodesets_keep_the_static_nodes_only():
+    lines = rs.nodesets(OP_PRINT)
+    assert lines == [".nodeset v(xgen.iramp)=0.4008610955", ".nodeset v(xgen.xarr.vc)=0.6902715594",
+                     ".nodeset v(xgen.xsrv.s)=0.500118", ".nodeset v(xgen.xarr.xt63.x)=1.2656",
+                     ".nodeset v(xgen.xbufp.tail)=1.2"]
+
+
+@pytest.mark.parametrize("text", [
+    "",                                                             # nothing printed
+    OP_PRINT.replace("xgen.xarr.vc = ", "xgen.xarr.vcc = "),        # a needed node missing
+    OP_PRINT.replace("6.9027155945e-01", "6.90x"),                   # garbled value
+    OP_PRINT.replace("1.2e+00", "nan"),                              # not finite
+    OP_PRINT + "xgen.iramp = 0.5\n"])                                # printed twice
+def test_nodesets_fail_on_a_bad_operating_point(text):
+    with pytest.raises(rs.BenchError):
+        rs.nodesets(text)
+
+
+def test_op_deck_is_the_sweeps_circuit_with_op_in_place_of_the_sweep():
+    text = rs.deck_text(ramp_decks.static_deck(), "/h.spice", "/n.spice")
+    op = rs.op_deck(text)
+    assert op.startswith(text[:text.index(".include ramp_nodesets.spice")])
+    assert ".include ramp_nodesets.spice" not in op and "\ndc " not in op
+    assert op.endswith(rs.OP_CONTROL) and op.count(".control") == 1
+    with pytest.raises(rs.BenchError):          # the sweep's deck must carry the nodesets' include
+        rs.op_deck(text.replace(".include ramp_nodesets.spice\n", ""))
+
+
+def test_signoff_init_is_read_as_it_is_and_must_exist(tmp_path, monkeypatch):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    with pytest.raises(rs.BenchError):
+        rs.signoff_init()
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    assert rs.signoff_init() == "set num_threads=1\nset ngbehavior=hsa\n"

@@ -39,6 +39,11 @@ for comparison only.
 | noise | ramps_mv | 0.2682 | 0.2124 | 0.2535 | mV rms | (the generator's part) |
 | noise | preamp_mv | 0.149 | 0.1631 | 0.1313 | mV rms | (the column's preamp) |
 
+The buffer's rows above are of its first cut. With the larger first stage of docs/notes/buffer.md
+item 11 (`signoff sim benches/crossings.toml buffer --corner ff_lowv_hot,ss_lowrc,ff_highrc`,
+schematic): pm_deg 72.4 / 71.0 / 77.2, settle_ns 14.2 / 13.2 / 15.7, kick_settle_ns 55.2 / 49.8 /
+62.9 at ff_lowv_hot / ss_lowrc / ff_highrc; the other benches' rows were not run again.
+
 ## What the crossings found, and what was done
 
 1. **Buffer phase margin at ss transistors with low R and C: 53.1 deg** (ramping load, IN = 0.1 V;

@@ -60,24 +60,31 @@ run that made it; all are schematic.
    9.9 s (304,275 expanded lines: each kit device is a subcircuit), and the transient 56 s (3332
    accepted time points for 28 clocks). So a bench that splits its conversions over more ngspice
    runs pays about a minute for each; the convert bench does so only to keep its wall time near 10
-   minutes.
+   minutes. Measured again on the demo deck at tt under signoff's own start-up file (HSPICE
+   compatibility; `rusage all`): parsing and expansion took 5.6 s, so the minute above was of a run
+   without it; a channel run's cost is its transient (3462 accepted and 1186 rejected time points,
+   18,338 iterations for the demo: about 46 % of the points in the 2 ns after each clock's rising
+   edge, logic, bridges and DAC step, and 34 % at its falling edge, the latch's strobe). Four levers
+   measured on that deck, none applied: the DAC bridges' edges at 1 ns (+0.7 % points, the located
+   crossing +0.036 code), a 10 ns step limit (-2.8 % points, +0.030 code), itl4 = 30 (no change),
+   gear integration (+31 % points).
 
 10. **The lumped columns' switches opened before the measured column's.** spice/column_load.sp had
     a faster stand-in driver and 3/0.15 NMOS switches, so the 63 lumped columns let go of the ramp
     lines before the measured column did: the sampling's share of the gain change from 1.62 to
     1.98 V read -0.46 % (drift_lines, tt, 0 C, docs/crossings.md). Fix: the lumped load copies the
     sampler's S1/S2 and their driver (each device once, with m = 63): -0.41 %, the true figure.
-11. **Open: the other columns' charge injection kicks the shared ramp lines.** When TS falls, the
+11. **The other columns' charge injection kicked the shared ramp lines.** When TS falls, the
     63 other columns' S1/S2 inject charge into the lines while each column's own switch is still
     closing, and the 5 kohm accumulator lets it through: 43 to 62 mV per volt of input on the lines
     1 ns after TS falls at 1.62 V, 6 to 18 at 1.98 V (drift_lines over tt, ss, ff at 0 and 85 C).
-    The kick is strongly non-linear in the supply, so most of the gain's drift lies below 1.8 V,
-    where the trim is found, and ff at 1.62 V reads high (row gain_error, pending). Measured fix, not
-    yet made: S1/S2's driver turning the NMOS off one inverter before the PMOS (a scratch copy of
-    drift_lines, ff, 0 C: the sampling's share at 1.62 V against 1.8 V from +0.405 % to +0.107 %);
-    it needs one more track in the drawn column's driver region.
+    The kick is strongly non-linear in the supply, so most of the gain's drift lay below 1.8 V,
+    where the trim is found, and ff at 1.62 V read high (+0.527 %). Fix: S1/S2's driver turns the
+    NMOS halves off one inverter before the PMOS halves (spice/sampler.sp, spice/column_load.sp;
+    the drawn driver takes one more track, docs/notes/column.md item 18): the lines' drift from
+    1.62 to 1.98 V at ff, 0 C from -0.481 % to -0.183 % (drift_lines, schematic).
 
-## Open: gain error over supply (row gain_error, pending)
+## Gain error over supply (row gain_error)
 
 With the trim held from 1.8 V and 27 C, the gain bench read at 1.62 V 0 C / 1.62 V 85 C / 1.98 V
 0 C / 1.98 V 85 C (sign-off run on a clean clone of an earlier commit, schematic): tt +0.412 /
@@ -93,8 +100,23 @@ With the trim held from 1.8 V and 27 C, the gain bench read at 1.62 V 0 C / 1.62
    with the measured column (item 10); gain bench after 2 and 3, `signoff sim ... gain`, schematic:
    tt 1.62 V 0 C +0.348 %, tt 1.98 V 85 C -0.254 %, ss 1.62 V 0 C +0.195 %, ss 1.98 V 85 C
    -0.297 %, ff 1.62 V 0 C +0.518 %, ff 1.62 V 85 C +0.482 % (docs/crossings.md). The ff points
-   at 1.62 V miss; the next change is the sampler's (item 11). This commit's clean-clone sign-off
-   run gives all twelve points (README).
+   at 1.62 V missed; the next change was the sampler's (item 11).
+4. S1/S2's NMOS halves turned off first (item 11). Gain bench, `signoff sim signoff/skydualramp.toml
+   gain --corner C --at vdd=V --at temp=T`, schematic column, one point at a time with the other
+   changes of the working tree (points marked * ran with the buffer's larger first stage of
+   docs/notes/buffer.md item 11 already in; the two points run both ways differed by 0.06 and
+   0.008 %): tt +0.193 / +0.127* / -0.037 / -0.042 %, ss +0.048 / -0.057* / -0.177* / -0.126 %,
+   ff +0.100 / +0.023 / -0.101* / -0.108 % at 1.62 V 0 C / 1.62 V 85 C / 1.98 V 0 C / 1.98 V 85 C;
+   every point within +-0.4 %. The trim codes found at 1.8 V, 27 C moved up to 38 (tt), 36 (ss)
+   and 42 (ff), from 33 to 35. The clean-clone sign-off run of the commit that carries this change
+   gives all twelve points on the drawn column (README).
+5. The drawn column in the channel, with S1/S2's PMOS halves as one 15/0.6 finger each (for the
+   hold droop and Ron on the drawn column, docs/notes/column.md item 19). Gain bench one point at a
+   time, extracted column: tt 1.62 V 0 C -0.161 %, tt 1.98 V 85 C -0.099 %, ss 1.62 V 0 C
+   -0.306 %, ss 1.62 V 85 C -0.823 %, ss 1.98 V 0 C +0.406 %, ff 1.62 V 0 C -0.238 %, ff 1.98 V
+   85 C +0.410 %: three points miss. The larger PMOS half, opening last, leaves a channel charge on
+   its top plate that follows the input and moves with supply and temperature (row gain_error,
+   pending).
 
 ## The trim under mismatch (make trim-mismatch)
 
@@ -119,3 +141,12 @@ mismatch takes about the whole range that the nominal corners leave (33 to 35); 
 0.063 %), so a trim step is not the same size at every code there, or the span read from two codes
 and the located crossings disagree by more than a code in that sample. Not yet analysed.
 
+
+## The full-length conversion (make full-length)
+
+`make full-length` on the working tree of 8394044 (`signoff sim signoff/skydualramp.toml
+full_length --corner tt`, schematic column, trim code 32, machine shared with three other
+simulation jobs): +0.1 V converted in a full-length conversion (all 1024 codes, 1026 clocks) read
+615, and the same input in a +-12-code preset window read 615: full_minus_preset = 0, so the
+preset window stands for the full ramp at this input (architecture: the preset window). ngspice
+took 4813 s of CPU time (80 CPU-minutes) for the one run; the bench's time-out is 120 minutes.

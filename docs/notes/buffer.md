@@ -151,3 +151,93 @@ crossing (`signoff sim signoff/skydualramp.toml buffer --corner ff --at vdd=1.62
 the bypass capacitors) read a phase margin of 59.5 deg, a one-LSB settling of 7.9 ns, the 0.26 V
 jump in 31.5 ns and the kick in 50.0 ns, a loop gain of 70.7 dB at IN = 0.1 V (69.8 dB, the lowest, at 0.65 V):
 it settles, and with the final capacitors it reads 64.2 deg and 9.3 ns there (table above).
+
+## The generator's noise against the column's (review R17's aim)
+
+The aim: the generator's part of the input noise (ramps_mv) no larger than the column's (preamp_mv) at
+every run of the noise bench. Before the changes below it read 0.235 / 0.263 mV against 0.121 / 0.142 at
+tt (0 / 85 C) and 0.206 / 0.247 against 0.158 / 0.170 at ss (`signoff sim signoff/skydualramp.toml noise
+--corner tt,ss`, schematic). Per-device summary (scratch copy of the noise deck with `noise ... 1000`
+and the integrated contributions of the column that rides the generator's lines, referred to the input;
+tt, 0 C, where the aim is hardest because the column's own noise falls with temperature and the array's
+does not): each buffer 142 uV, of it the folding sinks XM3, XM4 82 uV each, the mirror XM7, XM8 35 each,
+the cascode XM6 35, the pair XM1, XM2 32 each; the array 122 uV, of it the unit sources 89, the two
+pedestals 40 each, the six R_L units 24 each. All of it is channel and resistor thermal noise (flicker
+under 5 % of the power), so it is white up to the buffer's closed-loop band and scales with it.
+
+11. **The buffer's own noise: sinks in moderate inversion against a moderately inverted pair.** The first
+    stage's noise reaches OUT over the closed-loop band, about gm_pair/Cc, so the output noise power goes
+    as (1 + gm_sink/gm_pair + gm_mirror/gm_pair)/Cc. The pair (50 uA, gm/Id 11.7 at tt) had 0.63 mS
+    against the sinks' 1.57 mS (100 uA each, gm/Id 16.7): the sinks carried twice the pair's current in
+    near weak inversion. Attempts (scratch, buffer and noise decks of the signoff runs with the candidate
+    cell swapped in; figures at tt, 0 C, the buffer alone unless said):
+    - sinks and their unit W/L 8 to 3 with VBNC raised (XMNC 1.2 to 0.75 um wide): the sinks only from 82
+      to 75 uV (still near weak inversion: gm follows the current, not W/L), and at ff the cascode XM6
+      fell to 9 mV of Vds - Vdsat (loop gain 64.5 dB). Dropped.
+    - tail 200 uA, pair m=36, sinks and mirror doubled, Miller capacitors 2.2 pF: 97 uV; with 4 pF
+      (44 um) 84 uV, settling 11.4 ns at tt.
+    - the same with sinks at 1.5 x the pair's current (branch 50 uA): no lower (the cascode XM6 at the
+      lower current gave more noise through the Miller capacitor on FR) and the 0.26 V jump took 58 to
+      72 ns (the tail slewed into a cut-off cascode). Dropped.
+    - tail 300 uA, pair m=72 (half the first cut's current per finger: gm/Id up), sinks, cascodes and
+      mirror three times the first cut's, Miller capacitors 58 x 58 um (6.9 pF): 61 uV each buffer
+      (sinks 34 and 33, XM6 20, mirror 14 each, pair 13 each). Kept. 54 um read 65 uV and 13.9 ns at ss;
+      62 um 16.7 ns and a kick of 69.8 ns against 75 at ss.
+    Cost: about 0.26 mA more from VDD per buffer at tt (iq_ua 508 to 767), MIM area about 4 x 3400 um2
+    more for the two buffers.
+    With 54 um capacitors and the first cut's array the generator's part read 0.139 / 0.152 mV at tt
+    (0 / 85 C, scratch): the array, 104 uV of it at 0 C, was then the larger part.
+
+12. **The array: line noise power goes as R_L (attempts, not kept).** The units' and pedestals' current
+    noise (near 2qI: the units sit near weak inversion) and R_L's own noise all go into R_L; at a fixed
+    swing (unit current times R_L) the line's noise power goes as R_L. With the buffer of item 11 the
+    array is the larger part: 104 uV of the generator's part at tt, 0 C (units 76, pedestals 34 each,
+    R_L 21 a unit).
+    - A band limit at RP, RN (a capacitor on each array output; scratch, with the 200 uA-tail candidate
+      above: 4 pF took the array's part to 69 uV): dropped. The line's one-LSB step and the 0.26 V jump
+      would then settle with R_L C (about 10 ns), outside the buffer bench's 2.5 kohm, 1 pF source, so
+      the settling row would no longer describe the generator.
+    - Units 4/12 (twice the width) at twice the current (396 nA) into half the R_L (each of the three
+      load units two in parallel), the reference 17 units of 4/12 (the same device as the 34 units of
+      2/12, so IRAMP, the servo and the gate voltages stay; the step VREF * N_L / (2 * N_S * M_REF) as
+      before). Figures (schematic): the array 122 to 72 uV at tt, 0 C; the generator's part 0.113 /
+      0.126 mV at tt (0 / 85 C) against 0.121 / 0.142, 0.102 / 0.119 at ss against 0.158 / 0.170
+      (noise bench, every run met), servo start-up 4.73 us at ss (600 pF on G), ramp_power 3.82 mW, gain
+      +0.179 % at tt, 1.62 V, 0 C, demo code 616. Not kept: the ramp bench's DC sweep slowed down. Its
+      tt run did not finish within the bench's 15 minutes (`signoff sim signoff/skydualramp.toml ramp
+      --corner tt --samples 0`, on a loaded machine); the first 301 codes of its sweep took 171 s
+      against 96 s for the same deck with the first cut's array, and 121 codes 4742 Newton iterations
+      against 2651 (scratch, same machine load). The cause was not found in the time. Next: find
+      which part of the change costs the sweep its iterations (the paralleled load units, or the doubled
+      unit current at the switches' flips), or build R_L from units of half the value that the servo's
+      R_S also uses.
+
+13. **Result: the buffer of item 11 with the first cut's array; the aim met at ss, not at tt.**
+    Schematic; `signoff sim signoff/skydualramp.toml BENCH --corner C`, with the sampler as it stood in
+    the working tree at the time of the runs. Noise bench, ramps_mv against preamp_mv (mV):
+
+    | run | ramps_mv before | ramps_mv now | preamp_mv | aim | input_mv now (before) |
+    |---|---|---|---|---|---|
+    | tt, 0 C | 0.235 | 0.132 | 0.121 | missed by 9 % | 0.199 (0.279) |
+    | tt, 85 C | 0.263 | 0.145 | 0.142 | missed by 2 % | 0.226 (0.315) |
+    | ss, 0 C | 0.206 | 0.121 | 0.158 | met | 0.215 (0.272) |
+    | ss, 85 C | 0.247 | 0.139 | 0.170 | met | 0.238 (0.314) |
+    | ff, 0 C (check) | | 0.131 | 0.114 | missed by 14 % | 0.197 |
+    | ff, 85 C (check) | | 0.145 | 0.138 | missed by 5 % | 0.227 |
+
+    What is left at tt, 0 C (scratch per-device summary, 54 um capacitors): each buffer 65 uV, the
+    array 104 uV. The array is now the larger part; item 12's change met the aim at every run but is
+    not kept (the ramp bench's cost). Best kept figure: 0.132 against 0.121 mV (tt, 0 C).
+
+    Buffer bench (tt / ss / ff): pm_deg 75.5 / 74.4 / 74.3, ugb_mhz 21.5 / 18.8 / 22.4, settle_ns
+    14.2 / 15.3 / 13.6 (row 20), jump_settle_ns 42.5 / 49.9 / 49.4 (row 175), kick_settle_ns 51.5 /
+    64.2 / 47.6 (row 75), headroom_mv 47.8 / 54.2 / 34.5 (row 50 at ss), gain_db 82.5 / 77.4 / 70.6,
+    iq_ua 767 / 708 / 854, slew_vus 14.7 / 13.5 / 15.2. Crossings (`signoff sim benches/crossings.toml
+    buffer`): ff_lowv_hot 72.4 deg, 14.2 ns, kick 55.2 ns; ss_lowrc 71.0 deg, 13.2 ns, kick 49.8 ns;
+    ff_highrc 77.2 deg, 15.7 ns, kick 62.9 ns. The one-LSB settling went from 8.9 to 10.5 ns to 13.2 to
+    15.7 ns: that is what the narrower band costs.
+    Ramp bench (tt, nominal, no samples): dnl_lsb 0.00033, swing_mismatch_pct 0, headroom_mv 268. Gain
+    (tt, 1.62 V, 0 C): +0.172 % (trim code 38), against +0.346 % in the clean-clone run of 4256c7d; the
+    sampler had changed in between too, so the move is not the buffer's alone. Power (tt): ramp_power
+    3.32 mW (from 2.34; row 8), column_power 248.5 uW. Demo (tt): code 616. The servo bench holds no
+    ramp_buffer and its cells are unchanged.

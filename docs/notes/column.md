@@ -116,6 +116,121 @@ does (not kept in the project).
     rerun here: the switch bench and the hold_droop row. Rerun here after the change: the column
     configuration and the comparator bench (Layout).
 
+18. **Gain error at ff, 1.62 V from the other columns' charge injection** (row gain_error,
+    docs/notes.md item 11). S12B = NAND(TS, D2) drove the PMOS halves of S1/S2 and S12 = NOT(S12B)
+    the NMOS halves, so on TS falling the PMOS halves opened one gate before the NMOS halves, and
+    the NMOS's channel charge went into the top plates: through the 63 other columns' capacitors it
+    kicks the shared ramp lines while the measured column's switch is still closing, non-linearly
+    in supply. The gain bench read +0.527 % at ff, 1.62 V, 0 C and +0.487 % at 85 C (clean-clone
+    CI run of 4256c7d, schematic). Fix (spice/sampler.sp, copied in spice/column_load.sp): S12X =
+    NAND(TS, D2), S12 = NOT(S12X) on the NMOS halves, S12B = NOT(S12) on the PMOS halves: the NMOS
+    halves open 0.12 ns (ss) and 0.07 ns (ff) before the PMOS halves, and S1 is off 1.3 ns (ss) and
+    0.8 ns (ff) before S3 opens (scratch transient of the sampler alone; figures in its header).
+    Runs after the change, schematic:
+    - `signoff sim benches/crossings.toml drift_lines drift_column --corner ff --at temp=0 -j 2`
+      (about 53 s of CPU for the two): line_drift_pct -0.481 % before, -0.183 % after; the lines'
+      kick 1 ns after TS falls -43.2 / -12.4 mV per V of input at 1.62 / 1.98 V before, -84.0 /
+      -61.8 after (larger and less dependent on supply; not analysed further); col_drift_pct
+      +0.024 % before, -0.094 % after.
+    - `signoff sim signoff/skydualramp.toml gain --corner C --at vdd=V --at temp=T -j 1` (11.4 to
+      13.1 CPU-minutes a point), after (before: the clean-clone CI run of 4256c7d), at 1.62 V 0 C /
+      1.62 V 85 C / 1.98 V 0 C / 1.98 V 85 C, with the generator as committed: tt +0.193 / - /
+      -0.037 / -0.042 % (+0.346 / +0.305 / -0.122 / -0.255); ss +0.048 / - / - / -0.126 %
+      (+0.195 / +0.105 / -0.182 / -0.296); ff +0.100 / +0.023 / - / -0.108 % (+0.527 / +0.487 /
+      -0.068 / -0.137). The four points left out ran only in a tree whose generator had other
+      changes that were not committed (the servo's and the array's PMOS units 4/12 in place of
+      2/12; later also 260 fF in place of 40 fF on the buffers' outputs): tt 1.62 V 85 C +0.127 %,
+      ss 1.62 V 85 C -0.057 %, ss 1.98 V 0 C -0.177 %, ff 1.98 V 0 C -0.101 %; two points run in
+      both trees differ by 0.06 % (ss 1.62 V 0 C: -0.015 against +0.048) and 0.008 % (tt 1.98 V
+      0 C: -0.045 against -0.037). Every point run is within the row's +-0.4 %. The trim codes
+      found at 1.8 V, 27 C moved to 38 (tt), 36 (ss), 42 (ff), from 33 to 35 (review R1 keeps 8
+      to 56; not rerun under mismatch).
+    - `signoff sim signoff/skydualramp.toml switch --corner ff,ss -j 2` (16 s of CPU): Ron 2.735
+      kohm at ss (as before); hold droop 0.024 LSB at ff 1.62 V (0.0079 before), 0.0017 at ff
+      1.98 V, 0.0007 at ss. The held TOPP now starts 0.72 mV above VIP (1.29983 V before, 1.30072
+      V after, for 1.3 V sampled) and falls 0.24 LSB over the ramp phase against 0.20 before; TOPN
+      is as before (not analysed further; the row's limit is 0.1 LSB).
+    - `signoff sim signoff/skydualramp.toml comparator --corner tt --samples 0 -j 1` (50 s of CPU):
+      offset 0.005 mV, resolve 9.58 ns, headroom 152.1 mV (as before).
+    Layout: S12X is one net more across the boundary between the driver's NMOS rows (N1) and PMOS
+    rows (P1), where all 17 tracks were taken (supplies, the VSS shields, GP, GN and the driver's
+    nets). It runs on track -1 (x = 1.22 um, left of VSS's track 0) from the NAND's NMOS row to its
+    PMOS row only; in both rows S12X is the topmost bar (the gate of the inverter to S12, contacted
+    at the left end), so that no other gate's riser crosses it where it reaches its track.
+    Extracted, it couples 0.11 fF to GP and nothing to GN, TOPP or TOPN; it switches only while S3
+    holds GP at VCM.
+    The column stays 10.00 um wide (447.5 um tall, 0.8 um more); the column's sign-off passes
+    (Layout).
+
+19. **Hold droop and Ron on the drawn column from S1/S2's narrow PMOS fingers** (extracted). A
+    scratch copy of the main configuration that simulates the drawn column in the switch bench
+    (`signoff sim <scratch>.toml switch --corner ss,ff`, the bench reaching the top plates as
+    xcol.topp) read ron_max_kohm 3.058 at ss (row review_r7_switch_resistance, <= 3; schematic
+    2.735) and droop_abs_lsb 5.785 LSB at ff 1.62 V 85 C (row hold_droop, <= 0.1; a scratch run of
+    the same bench on the whole schematic column 0.88 LSB). Cause: S1/S2's lvt PMOS halves, one
+    6/0.35 in the schematic, were drawn as two 3 um fingers, and the kit's lvt pfet leaks far more
+    at narrow width and short L: in hold (gate at VDD = 1.62 V, source VIP = 1.3 V, Vsg = -0.32 V)
+    two 3/0.35 fingers pass about 90 pA into TOPP (scratch operating point of the PMOS half alone,
+    ff 1.62 V 85 C, TOPP at 1.2677 V, gmin 1e-17), one 6/0.35 about 16 pA; 2 pA more into one plate
+    than the other is 0.1 LSB over the ramp phase. Ron at ss rose from 2.75 to 3.07 kohm with the
+    narrow fingers.
+    Three figures pull on the switch: Ron (W/L, at the peak near VIP = 0.86 V where both halves are
+    weak), the PMOS half's hold leakage (falls with L, and per finger is larger at narrow width), and
+    the channel charge left on the top plates, which follows the input and so is a gain that the
+    trim must take up (W*L). Scratch sweeps of S1 alone (ngspice operating points and DC sweeps; the
+    charge as the held TOPP - TOPN per volt of input, the sampler with 5 kohm and 0.5 pF inputs at
+    ff 1.62 V 0 C: 0.818 as drawn before) are in the header of spice/sampler.sp. Note: with
+    ngspice's default gmin (1e-12 S across every junction, about 1 pA a junction here) the leak of
+    2 x 6/0.45 reads 0.56 pA; with gmin 1e-17 it is about 4.3 pA. Sizes drawn and run:
+    - NMOS 2 x 2.75/0.15, PMOS 2 x 8/0.5 (`--corner ff`): droop 0.150 LSB at 1.62 V (missed; TOPP
+      +0.013, TOPN -0.137 LSB), 0.009 at 1.98 V.
+    - NMOS 2 x 4/0.15, PMOS 2 x 12/0.8: Ron 2.644 kohm at ss; droop 0.023 / 0.006 LSB at ff 1.62 /
+      1.98 V; the column's sign-off passed. The gain bench (`signoff sim signoff/skydualramp.toml
+      gain --corner ff --at vdd=1.62 --at temp=0 -j 1`, schematic, 8.4 min of CPU) stopped at the
+      trim: "trim miss (out-of-range): codes 24 and 1001, formula code 80" (code 42 before): the
+      PMOS's 19 um2 of gate a switch (2.1 before) leave a charge on the plates that follows the
+      input (held difference per volt 0.864 against 0.818).
+    - NMOS 2 x 8/0.15, PMOS 13/0.6: Ron 2.533 kohm at ss; droop 0.092 LSB at ff 1.62 V: the wide
+      NMOS halves pull both plates down (TOPP -0.32, TOPN -0.41 LSB).
+    Fix: S1/S2 lvt nfet 2 x 5/0.15 and lvt pfet 15/0.6 (one finger), the schematic written as the
+    fingers that are drawn (spice/sampler.sp, copied in spice/column_load.sp); the driver is
+    unchanged (S12B now carries 2 x 15/0.6 in place of 2 x 6/0.35; scratch timing in the header of
+    spice/sampler.sp: S1's PMOS half is off 0.61 ns after TS falls at ss, 2.6 ns before S5 starts
+    to close). Runs after the change:
+    - `signoff sim <scratch>.toml switch --corner tt,ss,ff -j 3` (extracted; CPU time not taken
+      for this run, 105 s for the same bench on the 2 x 12/0.8 column): Ron 1.327 / 0.671 kohm (tt 1.62 / 1.98 V), 2.540 / 0.861 (ss), 0.941 / 0.502 (ff); row R7
+      2.540 kohm at ss; hold droop 0.067 LSB at ff 1.62 V (TOPP -0.173, TOPN -0.240 LSB) and 0.006
+      at ff 1.98 V, 0.0005 or less at tt and ss; cp_ff 202 / 261 / 117 fF at tt / ss / ff 1.62 V
+      (160 / 237 / 77 drawn before: the larger PMOS's junctions and its channel charge).
+    - `signoff sim signoff/skydualramp.toml gain --corner ff --at vdd=1.62 --at temp=0 -j 1`
+      (schematic, 17.6 CPU-minutes): error_pct -0.0004 % (row gain_error, +-0.4 %; +0.100 %
+      before), trim code 63 (42 before): the top of the trim's range, outside the 8 to 56 that
+      review R1 keeps. Open: the plates' charge now takes 21 codes of the trim at ff (held
+      difference per volt 0.840 against 0.818, scratch); the trim's centre (the generator's nominal
+      ratio, which builds 1/a_nom in) or a smaller PMOS half (less droop margin) would bring it back.
+    - `signoff sim signoff/skydualramp.toml switch --corner tt,ss,ff -j 1` (schematic sampler
+      alone, 18 s of CPU): Ron 2.540 kohm at ss; hold droop 0.089 LSB at ff 1.62 V (0.024 before;
+      TOPP -0.391, TOPN -0.302 LSB: without the preamp's gates joined, TOPP stays at VIP and its
+      PMOS half does not leak; the NMOS halves' junctions, 10 um a plate against 5.5, pull the high
+      plate down more), 0.003 at ff 1.98 V. Thin: the drawn column, the configuration to come,
+      reads 0.067.
+    - `signoff run signoff/column.toml -j 2`: SIGNOFF PASS (Layout).
+    - `signoff sim <scratch>.toml comparator --corner tt -j 2` (extracted, 30 samples, 25 CPU-min):
+      offset sigma 3.02 mV (row comparator_offset_sigma, <= 2.7, held at ss; missed here at tt),
+      offsets -5.75 to +6.25 mV, resolve 10.25 to 10.35 ns, headroom 152.1 mV; nominal offset
+      -0.688 mV (-0.200 before).
+    - `signoff sim <scratch>.toml comparator --corner ss -j 2` (extracted, 30 samples, 22.6
+      CPU-min): offset sigma 2.97 mV (2.73 mV before, the same seed and bench: both miss the row's
+      2.7), offsets -5.77 to +5.71 mV, resolve 11.07 to 11.27 ns, headroom 118.3 mV; nominal offset
+      -0.933 mV (-0.591 before). The two sigmas are not of the same draws: the column lost two
+      devices (93 to 91 in LVS), which moves every later device's draw; not separated from the
+      larger switches' own charge mismatch. Open, with the row.
+    - `signoff sim signoff/skydualramp.toml comparator --corner tt --samples 0 -j 1` (schematic,
+      19 s of CPU): offset 0.005 mV, resolve 9.58 ns, headroom 152.1 mV (as before).
+    Not run: the gain bench at other corners and supplies, convert, the noise bench, the tests
+    (tests/test_column_benches.py's sampled-input cases read the sampling gain, which this change
+    raises).
+
 ## Found and left as it is
 
 - **The preamp's gate capacitance attenuates the compare-phase signal.** With S5/S6 closed the top
@@ -164,9 +279,10 @@ ron_max_kohm. 7 passed (about 2.3 minutes, one ngspice at a time).
 
 ## Layout (layout/column.py; GDS built by `make layout`, never committed)
 
-A klayout.db script draws the column 10.00 um wide and 446.7 um tall (docs/column_layout.png, made
-by `make layout-plot`: the column cut into three slices, bottom left to top right). Floor plan,
-bottom to top: latch NMOS and the clock inverter's NMOS (p-tap guard ring); latch PMOS, then the
+A klayout.db script draws the column 10.00 um wide and 461.75 um tall (447.5 before failure 19;
+docs/column_layout.png, made by `make layout-plot`: the column cut into three slices, bottom left
+to top right). Floor plan, bottom to top: latch NMOS and the clock inverter's NMOS (p-tap guard
+ring); latch PMOS, then the
 preamp's PMOS loads of stages 3, 2, 1 (n-tap ring, n-well); the preamp's NMOS (stage 2 and its tail,
 stage 3 and its tail with the bias diode, stage 1's tail, the stage-1 pair) and the sampler's driver
 NMOS (p-tap ring); the driver's PMOS and the switches' PMOS halves (n-tap ring); the switches' NMOS
@@ -174,8 +290,8 @@ halves (p-tap ring); the two MIM capacitors.
 - Rows: each transistor row has its fingers across the column (vertical poly); source and drain
   columns run on li1 to horizontal met1 bars above or below the diffusion; gates are poly bars
   contacted at a row end or both. Every net that leaves a row runs on a vertical met2 track of its
-  own (17 tracks, 0.42 um pitch, symmetric about the centre line; the script fails if two nets'
-  tracks meet). VDD and VSS run the whole height on the outer tracks; the global inputs (VDD, VSS,
+  own (17 tracks, 0.42 um pitch, symmetric about the centre line, and one more, track -1, in the
+  driver region (failure 18); the script fails if two nets' tracks meet). VDD and VSS run the whole height on the outer tracks; the global inputs (VDD, VSS,
   IB, VCM, TS, CLK, RST) are full-width met3 straps, as they would be across an array; VIP and VIN
   leave at the top between the capacitors (met2 under the 1.62 um gap), COMP at the bottom.
 - Capacitors: cap_mim_m3_1 w = 3.45, l = 138.61 (the area of 22.2 x 22.2, 999 fF), side by side,
@@ -190,22 +306,32 @@ halves (p-tap ring); the two MIM capacitors.
   and one cross-coupled finger a side. The bias diode and all tails use 2/0.5 fingers (ratios by
   finger count). Failure 13 gives the track plan's reasons.
 - Sizes changed for the drawing: the MIM geometry (above). The transistors' W and L are the
-  schematic's (fingers of the same total width).
+  schematic's (fingers of the same total width); S1/S2's halves are written in the schematic as
+  the fingers drawn (two 5/0.15 NMOS, one 15/0.6 PMOS a switch; failure 19).
 
 ### Sign-off of the drawn column (signoff/column.toml)
 
-`signoff run signoff/column.toml -j 1` (after `make layout`; S3 and S4 NMOS alone, failure 17):
-SIGNOFF PASS; 3 min 5 s wall, 3 min 4 s CPU for the whole run (DRC, LVS, extraction, three bench
-runs, the fault). DRC clean in KLayout's deck and Magic's rules; LVS matches (netgen, Magic's
-flattened extraction); extraction capacitance only: 889 fF of wiring (column.wiring_fF), area
-4467.0 um2. The planted layout fault (tests/faults/column_open_top_plate.patch: TOPP's met4 strap
-left out) fails LVS. Figures, extracted, nominal:
+`signoff run signoff/column.toml -j 2` after failure 19's change (S1/S2 2 x 5/0.15 and 15/0.6):
+SIGNOFF PASS, 1 min 47 s wall, 2 min 46 s CPU; DRC clean, LVS 91 devices and 12 ports match,
+938 fF of wiring, area 4617.5 um2, the planted fault caught by LVS; extracted, nominal, tt / ss /
+ff: resolve 10.30 / 11.16 / 9.98 ns, offset -0.688 / -0.933 / -0.679 mV, headroom 152.1 / 118.3 /
+146.9 mV. The run with 2 x 4/0.15 and 2 x 12/0.8 (failure 19) read 10.30 / 11.16 / 9.98 ns.
 
-| corner | resolve_ns (row column_resolve, <= 12) | offset_mv | headroom_mv | bench CPU |
-|---|---|---|---|---|
-| tt | 10.31 | -0.122 | 152.1 | about 1 min each (the three together under 3 min of CPU) |
-| ss | 11.15 | -0.747 | 118.3 | |
-| ff | 9.98 | +0.171 | 146.9 | |
+`signoff run signoff/column.toml -j 2` (after `make layout`; S1/S2's NMOS halves opening first,
+failure 18): SIGNOFF PASS; 2 min 8 s wall, 3 min 11 s CPU for the whole run on two cores (DRC,
+LVS, extraction, three bench runs, the fault). DRC clean in KLayout's deck and Magic's rules; LVS
+matches (netgen, Magic's flattened extraction); extraction capacitance only: 898 fF of wiring
+(column.wiring_fF), area 4475 um2. The planted layout fault (tests/faults/column_open_top_plate.patch:
+TOPP's met4 strap left out) fails LVS. Figures, extracted, nominal:
+
+| corner | resolve_ns (row column_resolve, <= 12) | offset_mv | headroom_mv |
+|---|---|---|---|
+| tt | 10.30 | -0.200 | 152.1 |
+| ss | 11.16 | -0.591 | 118.3 |
+| ff | 9.98 | +0.044 | 146.9 |
+
+The run before failure 18's change (`-j 1`, S3 and S4 NMOS alone, failure 17; 3 min 4 s CPU, 889
+fF of wiring, 4467.0 um2) read 10.31 / 11.15 / 9.98 ns and offsets -0.122 / -0.747 / +0.171 mV.
 
 Pitch (stretch row column_pitch, <= 14 um): 10.0 um. On the schematic the same bench gives resolve
 9.58 ns at tt (signoff sim signoff/skydualramp.toml comparator, tt; 9.97 ns at ss before the
@@ -245,3 +371,29 @@ switch (they simulate the schematic leaf blocks in either configuration).
 After failure 17's change (S3 and S4 NMOS alone) the schematic column at ss over 30 samples reads
 sigma 2.41 mV, resolve 9.93 to 10.01 ns, headroom 118.3 mV (signoff sim, 15.8 CPU-min); the drawn
 column was not rerun over 30 samples after it (its three nominal corners were: see above).
+
+### The main configuration on the drawn column (applied)
+
+signoff/skydualramp.toml now lists `column` with its layout and LVS schematic in place of sampler,
+preamp and latch, and so do the channel benches' cell lists; benches/channel.py no longer includes
+spice/column.sp (signoff supplies the extracted column). The noise and switch benches instantiate
+the whole column and reach its top plates and preamp outputs by hierarchical name (xcol.topp,
+xcol.po), which ngspice's flattening joins to the column's own nets; a bench resistor on xcol.topp
+gives the floating plates their DC path in the noise bench, as before on the leaf blocks' nets.
+So every row the column serves is read on the drawn column, extracted. Figures on the working
+tree of the commit that applies it, `signoff sim signoff/skydualramp.toml BENCH --corner C`:
+
+| bench, corner | drawn column (extracted) | before, schematic leaf blocks |
+|---|---|---|
+| switch, ss | ron_max_kohm 2.540 | 2.735 (sampler alone, S1 at 5.5/0.15 and 6/0.35) |
+| switch, ff 1.62 V | droop_abs_lsb 0.067 | 0.0079 (sampler alone: its two plates drooped alike, -0.20 LSB each; in the column the preamp side does not) |
+| switch, tt / ss / ff | cp_ff 202 / 261 / 117 (includes S5/S6, the preamp gates' wiring and the input-dependent injection) | 22.7 / 19.4 / 17.7 at the crossings |
+| noise, tt 0 / 85 C | preamp_mv 0.104 / 0.124, ramps_mv 0.119 / 0.131, input_mv 0.180 / 0.206 | preamp 0.121 / 0.142 (with the larger buffer first stage) |
+| noise, ss 0 / 85 C | preamp_mv 0.136 / 0.147, ramps_mv 0.111 / 0.127, input_mv 0.194 / 0.215 | |
+| gain, 1.62 V 0 C, tt / ss / ff | error_pct -0.161 / -0.306 / -0.238 %, trim codes 28 / 31 / 25 | +0.193 / +0.048 / -0.0004 %, trim codes 38 / 36 / 63 (schematic column, S1/S2 of item 19) |
+| comparator, ss, 30 samples | offset sigma 2.97 mV (row 2.7: missed), resolve 11.07 to 11.27 ns | 2.41 mV, 9.93 to 10.01 ns |
+
+The drawn column's top plates carry 202 fF at tt against the schematic's estimates of a few fF:
+the sampled difference's attenuation a = Cs/(Cs + Cp) falls, the trim codes found at 1.8 V, 27 C
+fall by 5 to 38 codes and centre in review R1's range. The offset sigma row misses on the drawn
+column (signoff/pending).

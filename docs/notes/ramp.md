@@ -202,3 +202,68 @@ corner for Newton in the array too.
 | ff | 0.00021 | 0.0000 | 333.5 | 172 s |
 | tt, 16 mismatch samples | 0.085 to 0.165 (sample 12) | 0.019 to 0.437 (sample 4) | 250.6 to 277.0 | 213 to 345 s each |
 
+
+## The static bench's restarts (review R13)
+
+19. **At ss Newton failed at every T cell's flip, and each failure restarted from scratch.** Where
+    (scratch sweeps of the bench's deck, the sweep point of each fallback read from the raw file's
+    writes): at ss all 124 fallbacks of the sweep fell at the flips of T0..T126 (one every 23
+    steps), none at a B flip or a rest; at tt 3 to 5 (the first point, the sweep's second point).
+    A fallback is ngspice's restart of the point from scratch (gmin stepping of the whole
+    generator), about 550 Newton iterations, against about 10 for an ordinary step: 124 of them
+    were 60 % of the 114670 iterations of the ss sweep. Cause, on a scratch deck of one ramp_cell8
+    with the reference, the pedestals and the loads (ss, array of 4256c7d): the flip did not
+    converge in 300 iterations with the unit and the cascode at 8 units and the lvt switches' bulk
+    on VDD; it converged with the switches' bulk on Y, with standard-Vt switches, or with an ideal
+    current into X or Y. The switch that is on carries 1.4 uA at Vsb 0.84 V (Y = 0.78 V, RN =
+    0.38 V): barely on, so Newton's first linear step from the other switch state throws Y and X
+    far out. Tried without effect on the fallbacks (scratch, ss): itl2 30 to 300, gmin 1e-9,
+    gshunt, rshunt 1e9, reltol 1e-3, vntol, abstol, bypass, pivtol, itl1 500, gminsteps 2 to 6
+    (that stepping failed into source stepping); T through a middle level with both switches on
+    (the flip passed or failed with 10 mV of that level); T in 20 mV steps (still failed).
+    Measured, not kept: noopiter with gminfactor 100 (-8 % of the ss iterations, figures equal);
+    no rest step before a read (-4 %); a rest after every flip (+25 % at tt).
+    Fix: guesses for the restarts. A restart from scratch holds every node that has a nodeset at
+    its value while Newton starts, then lets it go; with the circuit's own operating point at code 0
+    as nodesets (every node that the code does not move) the restart converges by plain Newton in
+    tens of iterations. The bench now runs ngspice twice (benches/ramp_static.py): the operating
+    point at code 0 (op.sp: the sweep's deck with `op` for its analyses), whose node voltages
+    become ramp_nodesets.spice, then the sweep. Nodesets from another corner (tt values at ss), or
+    on the servo, the buffers or the array alone, left every restart of an 80-step window (ss) a
+    gmin stepping: the whole generator's own values are needed. No read depends on them: ngspice
+    lets them go before a point converges, and the figures agree (table).
+
+| run (scratch copies of the bench on the blocks of 4256c7d, one core each) | iterations | fallbacks | CPU of the sweep | dnl_lsb | swing_p_mv | headroom_mv |
+|---|---|---|---|---|---|---|
+| ss, before | 114670 | 124 | 678 s | 0.000653663 | 505.181 | 195.663 |
+| ss, nodesets | 50788 | 2 | 518 s | 0.000653663 | 505.181 | 195.663 |
+| tt, before | 50509 | 5 | 306 s | 0.000334671 | 505.807 | 268.037 |
+| tt, nodesets | 48049 | 2 | 269 s | 0.000334691 | 505.807 | 268.037 |
+| tt sample 1 (tt_mm, seed 1), before | 49871 | 5 | 357 s | 0.0986743 | 505.288 | 266.422 |
+| tt sample 1, nodesets (operating point without HSPICE mode, 46 s more) | 47525 | 2 | 402 s | 0.0986744 | 505.288 | 266.422 |
+| tt sample 1, nodesets (operating point in HSPICE mode, 8 s more) | 47531 | 2 | 449 s | 0.0986742 | 505.288 | 266.422 |
+| ss, nodesets (operating point in HSPICE mode, 10 s more) | 50675 | 2 | 621 s | 0.000653602 | 505.181 | 195.663 |
+
+    Swing mismatch equal in every pair (ss 0 %, tt 2e-9 %, sample 1 0.286287 %). Open: at ss an
+    ordinary iteration took about twice the CPU of one at tt (ss and tt nodeset runs side by side:
+    9.4 against 4.9 ms), and the gmin stepping's iterations were cheaper, so the ss sweep's CPU
+    fell by less than its iterations (678 s to 518 and 621 s in two runs on a loaded machine).
+
+    Run without HSPICE compatibility, the operating point added 46 to 65 s (most of it ngspice
+    reading the netlist: `signoff sim ... ramp --corner ss,tt`, and scratch runs), more than it saves
+    at tt (tt and sample 1 below). Under signoff's own start-up file (HSPICE mode) ngspice read the
+    same netlist in about 4 s against about 26 s (subcircuit expansion 2.9 s against 20.0 s, one
+    scratch pair), and the operating point took 8 to 10 s: so the bench runs it in that mode
+    (op/op.sp). For a mismatch sample that mode draws another sample (item 14): its operating point
+    is a near circuit's, still a guess, and it can cost time at most, never a figure. CPU times
+    vary by a third between equal runs on the shared machine; the iteration counts do not.
+20. **The static bench on a trial array with 4/12 units at 396 nA (not adopted).** With that array (and its
+    R_L of parallel units) the sweep's ordinary steps became dearer: the first 300 steps at tt
+    took 48186 iterations with 49 fallbacks without nodesets, and 11609 with none with them (about
+    38 a step, against about 10 before; scratch runs). `signoff sim signoff/skydualramp.toml ramp
+    --corner ss,tt` with the nodesets stopped at the bench's 15-minute limit at both corners, with
+    no fallback printed. The switches (lvt 0.5/0.35) now carry twice the current at the same
+    gate drive; a wider switch, or the switches' bulk on Y, are the levers seen on the one-cell
+    deck (item 19), not tried on the array. That array, tried for the generator's noise, was not
+    adopted for this cost (docs/notes/buffer.md); the array in spice/ramp_array.sp is the one of
+    the table above.
