@@ -30,33 +30,33 @@ to 1.98 V and 0 to 85 C.
 ## Results
 
 The tables below are those that `.ci/run` printed (spec/table.md of build/signoff/skydualramp and
-build/signoff/column) on a clean clone of commit 4256c7d with an empty HOME, on 8 cores, on
-2026-12-24: 56 minutes in all, 376 CPU-minutes of benches in 80 runs, the longest run 15.4
-minutes (`make times`). The commit that carries these tables adds only documents to 4256c7d.
-The channel's figures are schematic: the main configuration still simulates the schematic column
-(signoff/pending, column_in_channel). The column's own rows are on the drawn column, extracted.
+build/signoff/column) on a clean clone of commit 94b692a with an empty HOME, on 8 cores, on
+2026-12-24: 63 minutes in all, 426 CPU-minutes of benches in 80 runs, the longest run 19.0
+minutes (`make times`). The commit that carries these tables adds only documents to 94b692a.
+The channel simulates the drawn column, extracted (capacitance only), with the ramp generator's
+blocks as schematics (signoff's status says "schematic" wherever a run holds a block not yet drawn).
 
-The channel (signoff/skydualramp.toml, kind models), verdict SIGNOFF OPEN:
+The channel (signoff/skydualramp.toml, kind models), verdict SIGNOFF FAIL:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| input-referred offset, sigma over a fixed-seed mismatch run | at most 2.7 | 2.4095 | mV | ss, sigma of 30 samples | 2.4095 | 2.4095 | met on the schematic |
-| every sample resolves +-0.5 LSB about its own offset: input step to valid held output | at most 12 | 10.006 | ns | ss sample 12 | 9.9324 | 10.006 | met on the schematic |
-| worst \|DNL\| over all 1024 codes of the rising ramp, the falling ramp and their difference | at most 0.7 | 0.00065366 | LSB | ss | 0.00021249 | 0.00065366 | met on the schematic |
+| input-referred offset, sigma over a fixed-seed mismatch run | at most 2.7 | 2.9694 | mV | ss, sigma of 30 samples | 2.9694 | 2.9694 | missed |
+| every sample resolves +-0.5 LSB about its own offset: input step to valid held output | at most 12 | 11.267 | ns | ss sample 27 | 11.071 | 11.267 | met |
+| worst \|DNL\| over all 1024 codes of the rising ramp, the falling ramp and their difference | at most 0.7 | 0.0006536 | LSB | ss | 0.00021245 | 0.0006536 | met on the schematic |
 | the same over a fixed-seed mismatch run; every sample holds | at most 0.7 | 0.16466 | LSB | tt sample 12 | 0.085201 | 0.16466 | met on the schematic |
-| rising and falling full-scale swings agree | at most 1 | 1.977e-09 | % | tt | 0 | 1.977e-09 | met on the schematic |
-| the same over a fixed-seed mismatch run; every sample holds | at most 1 | 0.43704 | % | tt sample 4 | 0.018866 | 0.43704 | met on the schematic |
-| gain error at every supply and temperature with the trim held from 1.8 V and 27 C | at least -0.4, at most 0.4 | 0.5265 | % | ff temp=0 vdd=1.62 | -0.2961 | 0.5265 | missed on the schematic |
+| rising and falling full-scale swings agree | at most 1 | 0 | % | tt | 0 | 0 | met on the schematic |
+| the same over a fixed-seed mismatch run; every sample holds | at most 1 | 0.42553 | % | tt sample 4 | 0.023431 | 0.42553 | met on the schematic |
+| gain error at every supply and temperature with the trim held from 1.8 V and 27 C | at least -0.4, at most 0.4 | -0.8234 | % | ss temp=85 vdd=1.62 | -0.8234 | 0.4843 | missed on the schematic |
 | largest change of the ramp current for one trim code, over all 64 codes | at most 0.25 | 0.13058 | % | ff | 0.13019 | 0.13058 | met on the schematic |
-| conversions of -0.45 V and +0.45 V after the trim and after subtracting the zero-input code | at most 4 | 0.8 | LSB | tt | 0.8 | 0.8 | met on the schematic |
-| eight differential inputs from -0.4 V to +0.4 V after the trim and after subtracting the zero-input code | at most 4 | 1.4 | LSB | ss | 1.2 | 1.4 | met on the schematic |
-| input-referred noise, an estimate from .noise plus kT/C | at most 0.45 | 0.31498 | mV rms | tt temp=85 | 0.27173 | 0.31498 | met on the schematic |
-| each ramp buffer under full column load | at least 55 | 64.931 | deg | ff | 64.931 | 66.998 | met on the schematic |
-| a one-LSB ramp step settles to 0.25 LSB under full column load | at most 20 | 9.7463 | ns | ss | 8.9226 | 9.7463 | met on the schematic |
+| conversions of -0.45 V and +0.45 V after the trim and after subtracting the zero-input code | at most 4 | 1.2 | LSB | tt | 1.2 | 1.2 | met on the schematic |
+| eight differential inputs from -0.4 V to +0.4 V after the trim and after subtracting the zero-input code | at most 4 | 4.4 | LSB | ss | 2.4 | 4.4 | missed on the schematic |
+| input-referred noise, an estimate from .noise plus kT/C | at most 0.45 | 0.21512 | mV rms | ss temp=85 | 0.18014 | 0.21512 | met on the schematic |
+| each ramp buffer under full column load | at least 55 | 74.291 | deg | ff | 74.291 | 75.489 | met on the schematic |
+| a one-LSB ramp step settles to 0.25 LSB under full column load | at most 20 | 15.26 | ns | ss | 13.556 | 15.26 | met on the schematic |
 | loop phase margin of the V-to-I servo | at least 55 | 76.079 | deg | ff | 76.079 | 80.112 | met on the schematic |
 | from the supply ramp's end until the ramp current is within 0.5% of its final value | at most 10 | 4.627 | us | ss | 3.2664 | 4.627 | met on the schematic |
-| column_power | at most 300 | 247.92 | uW | tt | 247.92 | 247.92 | met on the schematic |
-| ramp_power | at most 8 | 2.3392 | mW | tt | 2.3392 | 2.3392 | met on the schematic |
+| column_power | at most 300 | 231.75 | uW | tt | 231.75 | 231.75 | met on the schematic |
+| ramp_power | at most 8 | 3.3047 | mW | tt | 3.3047 | 3.3047 | met on the schematic |
 | the real-number model, with block parameters simulated at the same corner, against transistor codes | at most 1 |  | LSB |  |  |  | not measured |
 | worst \|INL\| over all codes, on the model | at most 2 |  | LSB |  |  |  | not measured (stretch) |
 | coherent 1.32 kHz sine at 19.49 kS/s, on the model | at least 56 |  | dB |  |  |  | not measured (stretch) |
@@ -64,28 +64,31 @@ The channel (signoff/skydualramp.toml, kind models), verdict SIGNOFF OPEN:
 | outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup and hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | routing, DRC and antenna violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
-| R1: the trim code found at each corner lies inside 8 to 56, leaving range for mismatch | at least 8, at most 56 | 35 |  | ff | 33 | 35 | met on the schematic |
-| R2: the 0.26 V ramp-start jump under full load settles to 0.25 LSB before the first counted strobe | at most 175 | 30.202 | ns | ss | 25.273 | 30.202 | met on the schematic |
-| R2: -0.49 V converts (code about 10) within the conversion rows' 4 LSB, after the jump and blanking | at least -4, at most 4 | 0.76 | LSB | tt | -0.24 | 0.76 | met on the schematic |
-| R4: +0.1 V reads +102 within 1 LSB about the zero-input code | at least 101.4, at most 103.4 | 103 |  | tt | 103 | 103 | met on the schematic |
-| R4: -0.1 V reads -102 within 1 LSB about the zero-input code | at least -103.4, at most -101.4 | -102 |  | tt | -102 | -102 | met on the schematic |
-| R5: the ramp lines' differential error at TS falling, against their settled value, at +-0.45 V | at most 0.1 | 0.0309 | LSB | ss | 0.0141 | 0.0309 | met on the schematic |
-| R5: the sampling kick of 64 columns settles to 0.1 LSB before TS falls (buffer bench load) | at most 75 | 63.083 | ns | ss | 46.651 | 63.083 | met on the schematic |
-| R6: smallest Vds - Vdsat of the column's saturated devices | at least 50 | 118.3 | mV | ss | 118.3 | 118.3 | met on the schematic |
-| R6: smallest Vds - Vdsat of the buffer's saturated devices | at least 50 | 51.83 | mV | ss | 51.83 | 51.83 | met on the schematic |
-| R7: S1's resistance over 0.55 to 1.3 V | at most 3 | 2.7348 | kohm | ss | 2.7348 | 2.7348 | met on the schematic |
-| hold droop: change of the top-plate difference over the 51.3 us ramp phase, 1.3 V and 0.3 V sampled | at most 0.1 | 0.0078845 | LSB | ff vdd=1.62 | 0.0028671 | 0.0078845 | met on the schematic |
+| R1: the trim code found at each corner lies inside 8 to 56, leaving range for mismatch | at least 8, at most 56 | 25 |  | ff | 25 | 31 | met on the schematic |
+| R2: the 0.26 V ramp-start jump under full load settles to 0.25 LSB before the first counted strobe | at most 175 | 49.936 | ns | ss | 42.545 | 49.936 | met on the schematic |
+| R2: -0.49 V converts (code about 10) within the conversion rows' 4 LSB, after the jump and blanking | at least -4, at most 4 | -4.24 | LSB | ff | -4.24 | 0.76 | missed on the schematic |
+| R4: +0.1 V reads +102 within 1 LSB about the zero-input code | at least 101.4, at most 103.4 | 100 |  | tt | 100 | 103 | missed on the schematic |
+| R4: -0.1 V reads -102 within 1 LSB about the zero-input code | at least -103.4, at most -101.4 | -98 |  | ss | -103 | -98 | missed on the schematic |
+| R5: the ramp lines' differential error at TS falling, against their settled value, at +-0.45 V | at most 0.1 | 0.0704 | LSB | ff | 0.0038 | 0.0704 | met on the schematic |
+| R5: the sampling kick of 64 columns settles to 0.1 LSB before TS falls (buffer bench load) | at most 75 | 64.244 | ns | ss | 47.55 | 64.244 | met on the schematic |
+| R6: smallest Vds - Vdsat of the column's saturated devices | at least 50 | 118.3 | mV | ss | 118.3 | 118.3 | met |
+| R6: smallest Vds - Vdsat of the buffer's saturated devices | at least 50 | 54.239 | mV | ss | 54.239 | 54.239 | met on the schematic |
+| R7: S1's resistance over 0.55 to 1.3 V | at most 3 | 2.5398 | kohm | ss | 2.5398 | 2.5398 | met |
+| hold droop: change of the top-plate difference over the 51.3 us ramp phase, 1.3 V and 0.3 V sampled | at most 0.1 | 0.067377 | LSB | ff vdd=1.62 | 0.0056318 | 0.067377 | met |
 
 The drawn column (signoff/column.toml, kind analog: KLayout and Magic DRC, netgen LVS,
 capacitance extraction; the planted layout fault caught by LVS), verdict SIGNOFF PASS:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| the drawn column resolves +-0.5 LSB about its own offset, input step to valid held output, extracted | at most 12 | 11.155 | ns | ss | 9.9783 | 11.155 | met on the extracted column |
-| column pitch: the drawn column's width (the dual-slope paper's column is 14 um wide) | at most 14 | 10 | um | the bounding box of column | 10 | 10 | met on the drawn column (stretch) |
+| the drawn column resolves +-0.5 LSB about its own offset, input step to valid held output, extracted | at most 12 | 11.157 | ns | ss | 9.9794 | 11.157 | met |
+| column pitch: the drawn column's width (the dual-slope paper's column is 14 um wide) | at most 14 | 10 | um | the bounding box of column | 10 | 10 | met (stretch) |
 
-The sign-off's verdict is SIGNOFF OPEN: everything that is not met or not built stands in
-[signoff/pending](signoff/pending) with its figure and reason, and CI prints that list.
+That run's channel verdict was SIGNOFF FAIL: four rows missed that were not yet in the pending list
+(eight_inputs, review_r2_low_input, review_r4_polarity_plus, review_r4_polarity_minus, on the drawn
+column with S1/S2's larger PMOS halves; docs/notes.md). The commit that carries these tables enters
+them in [signoff/pending](signoff/pending) with their figures, which holds everything that is not
+met or not built, and CI prints that list. The whole `.ci/run` was not run again after that.
 
 ## Set-up on a fresh machine
 
@@ -95,10 +98,10 @@ Two commands do it all:
     make test            # the measurement tests, the logic build and the whole sign-off
 
 `make demo VIN=0.123` converts a chosen differential input (volts); outside +-0.5 V it says so and
-the code saturates; a value that is not a number is refused. A demo conversion takes about 2
-minutes on one core (99 s for +0.1 V at tt, code 615, on an otherwise idle core of an 8-core
-machine; about 10 s more to build the logic the first time): a transistor-level channel of about
-2000 devices in ngspice, 28 clocks of 50 ns.
+the code saturates; a value that is not a number is refused. A demo conversion takes about 3
+minutes on one core (2 minutes 41 s for +0.1 V at tt, code 615, on an 8-core machine shared with
+other simulations, the drawn column's extraction included; about 10 s more to build the logic the
+first time): a transistor-level channel of about 2000 devices in ngspice, 28 clocks of 50 ns.
 
 The project needs, on the machine: `signoff` (the sign-off command; only a last line of SIGNOFF
 PASS is signed off), ngspice 45 with its d_cosim and vlnggen, Verilator, Icarus Verilog, KLayout
@@ -108,8 +111,8 @@ registries, and fails where a tool can't be had.
 
 `make test` signs off two configurations: signoff/column.toml (kind analog: the drawn column, its
 DRC in KLayout and Magic, LVS in netgen, capacitance extraction and its resolve row on the
-extracted netlist) and signoff/skydualramp.toml (kind models: every locked row on the schematic
-channel). Longer runs stay outside CI, each a make target whose result is recorded in docs/:
+extracted netlist) and signoff/skydualramp.toml (kind models: every locked row on the channel,
+whose column is the drawn one, extracted, and whose ramp generator is schematic). Longer runs stay outside CI, each a make target whose result is recorded in docs/:
 `make ramp-tran` (the ramp's transfer at the converter's timing against the static ramp bench),
 `make crossings` and `make drift` (docs/crossings.md), `make full-length` and `make
 trim-mismatch` (docs/notes.md), and `make layout-plot` (docs/column_layout.png).

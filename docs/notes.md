@@ -150,3 +150,16 @@ simulation jobs): +0.1 V converted in a full-length conversion (all 1024 codes, 
 615, and the same input in a +-12-code preset window read 615: full_minus_preset = 0, so the
 preset window stands for the full ramp at this input (architecture: the preset window). ngspice
 took 4813 s of CPU time (80 CPU-minutes) for the one run; the bench's time-out is 120 minutes.
+
+## Open: the conversion rows on the drawn column with the larger S1/S2 PMOS halves
+
+The clean-clone sign-off run of 94b692a (convert bench, drawn column extracted, generator
+schematic) read eight_inputs 2.8 / 4.4 / 2.4 LSB at tt / ss / ff (row 4), -0.49 V at -1.24 /
++0.76 / -4.24 LSB (review R2, row 4), and +-0.1 V at +100 / -101 (tt), +100 / -98 (ss), +103 /
+-103 (ff) about the zero code (review R4, 101.4 to 103.4): the transfer bows between the trim's
+two points at +-0.45 V. On the schematic column with the earlier S1/S2 (2 x 2.75/0.15 and
+2 x 3/0.35) every one of these rows was met (clean-clone run of 4256c7d). Cause, as far as run:
+S1/S2's PMOS halves, one 15/0.6 finger each since the hold-droop fix (docs/notes/column.md item
+19), open last and leave on each top plate a channel charge that follows its input non-linearly;
+the same charge moves the gain with supply and temperature (row gain_error). Not yet mended: S1/S2
+must be sized for the transfer, the gain, the hold droop and Ron together, on the drawn column.
