@@ -390,7 +390,7 @@ tree of the commit that applies it, `signoff sim signoff/skydualramp.toml BENCH 
 | switch, tt / ss / ff | cp_ff 202 / 261 / 117 (includes S5/S6, the preamp gates' wiring and the input-dependent injection) | 22.7 / 19.4 / 17.7 at the crossings |
 | noise, tt 0 / 85 C | preamp_mv 0.104 / 0.124, ramps_mv 0.119 / 0.131, input_mv 0.180 / 0.206 | preamp 0.121 / 0.142 (with the larger buffer first stage) |
 | noise, ss 0 / 85 C | preamp_mv 0.136 / 0.147, ramps_mv 0.111 / 0.127, input_mv 0.194 / 0.215 | |
-| gain, 1.62 V 0 C, tt / ss / ff | error_pct -0.161 / -0.306 / -0.238 %, trim codes 28 / 31 / 25 | +0.193 / +0.048 / -0.0004 %, trim codes 38 / 36 / 63 (schematic column, S1/S2 of item 19) |
+| gain, 1.62 V 0 C, tt / ss / ff | error_pct -0.161 / -0.306 / -0.238 %, trim codes 28 / 31 / 25 | +0.193 / +0.048 % with the S1/S2 of item 18, trim codes 38 / 36; ff -0.0004 % with those of item 19, trim code 63 (42 with item 18); schematic column |
 | comparator, ss, 30 samples | offset sigma 2.97 mV (row 2.7: missed), resolve 11.07 to 11.27 ns | 2.41 mV, 9.93 to 10.01 ns |
 
 The drawn column's top plates carry 202 fF at tt against the schematic's estimates of a few fF:
