@@ -55,6 +55,24 @@ run that made it; all are schematic.
    clone of 4256c7d then took 56 minutes on 8 cores (376 CPU-minutes in 80 runs: gain 147, ramp
    102, convert 82; the longest run 15.4 minutes): inside CI's limit, still over the 45-minute bar
    (attempt 1 of 3; signoff/pending, ci_time).
+   Attempt 2: the ramp bench's restarts from nodesets and the comparator's offset runs at a 0.5 ns
+   step, against the drawn column now simulated in the channel: 63 minutes on a clean clone of
+   94b692a (426 CPU-minutes in 80 runs; the longest run, convert at ff, 19.0 minutes).
+   Attempt 3 (measured on a scratch copy, not applied): the four gain points and the convert run of
+   one corner each repeat the same trim deck at 1.8 V and 27 C (about 450 CPU-seconds each, 15 trims
+   and 112 CPU-minutes in CI). A scratch benches/convert.py let the first run at a corner simulate
+   the trim and the others read its log, keyed by the deck's whole text, its included files, the
+   sequence, the logic library and the start-up file, in a folder that signoff empties at each run.
+   `signoff sim signoff/skydualramp.toml gain --corner tt --at vdd=1.62,1.98 --at temp=0 -j 2`
+   (extracted column): every figure equal to the clean-clone run's (trim 28, span 917; -0.1608 % and
+   +0.3029 %), 768 against about 1500 CPU-seconds. A list-scheduling replay of the recorded run
+   times on 8 slots (it reproduces the recorded spec group within 7 s) puts the whole run at about
+   58 minutes with it, still over 45: runs wait idle for their corner's trim, and signoff starts
+   runs in the order of the locked [[spec]] rows (the [[bench]] order has no effect), so the
+   longest runs cannot be started first from the project (46 minutes in the replay if they could).
+   Not applied: its tests are not written, and `make times` would count a run's wait for the trim
+   as CPU. Splitting the convert run over more processes was modelled slower (the convert run
+   already takes three cores in one slot).
 9. **A minute of every channel run goes to reading the netlist.** ngspice's `rusage all` after the
    demo deck at tt: 103 s in all, of which subcircuit and parameter expansion 43.9 s and parsing
    9.9 s (304,275 expanded lines: each kit device is a subcircuit), and the transient 56 s (3332
@@ -89,7 +107,7 @@ run that made it; all are schematic.
 With the trim held from 1.8 V and 27 C, the gain bench read at 1.62 V 0 C / 1.62 V 85 C / 1.98 V
 0 C / 1.98 V 85 C (sign-off run on a clean clone of an earlier commit, schematic): tt +0.412 /
 +0.240 / -0.250 / -0.357 %; ss +0.356 / +0.136 / -0.185 / -0.402 %; ff +0.412 / +0.280 / -0.361 /
--0.336 %, against a +-0.4 % row. Three attempts are recorded:
+-0.336 %, against a +-0.4 % row. The attempts recorded:
 
 1. Analysis: the generator's share, a DC sweep of the supply with the servo and the array at code 0
    (scratch deck, tt): IRAMP +0.22 %, the falling ramp's full swing +0.24 % from 1.62 to 1.98 V.
@@ -117,6 +135,27 @@ With the trim held from 1.8 V and 27 C, the gain bench read at 1.62 V 0 C / 1.62
    85 C +0.410 %: three points miss. The larger PMOS half, opening last, leaves a channel charge on
    its top plate that follows the input and moves with supply and temperature (row gain_error,
    pending).
+6. Analysis on the drawn column (extracted), the column alone on ideal ramp sources: a scratch
+   copy of benches/drift_column.sp with seven columns at -0.45 to +0.45 V in 0.15 V steps and the
+   run's own supply (`signoff sim <scratch>.toml drift5 --corner tt,ss,ff --at vdd=1.62,1.98 --at
+   temp=0,85` and `--at vdd=1.8 --at temp=27`, the scratch configuration the main one plus that
+   deck, 15 runs of about 80 s of CPU; not committed). The ramp volts per input volt at each
+   crossing (1/a_eff, fitted over the seven) against the trim point 1.8 V, 27 C of the same corner:
+   tt -0.094 / +0.812 / -0.517 / +0.411 %, ss -0.105 / +0.758 / -0.437 / +0.393 %, ff -0.086 /
+   +0.750 / -0.570 / +0.360 % at 1.62 V 0 C / 1.62 V 85 C / 1.98 V 0 C / 1.98 V 85 C. So the
+   column alone moves the gain by about +0.9 % from 0 to 85 C and -0.45 % from 1.62 to 1.98 V; the
+   gain bench's figures (item 5 and the README) move the other way in both (-0.3 % with
+   temperature, +0.4 % with supply at tt), so the generator and its lines carry an opposite share
+   of about the same size, and the two partly cancel. Split at tt, 0 to 85 C at 1.62 V: the held
+   difference per input volt +0.59 % (the switches' input-following charge and the preamp gates'
+   share), the ramps' coupling onto the plates -0.37 % (the preamp's input capacitance). The
+   residual about a straight line is within +-0.46 LSB over the seven inputs at every point (the
+   bow that item 5's conversion rows show is not the column's alone). A trial of a slow turn-off of
+   S1/S2's PMOS halves (S12B's pull-up 0.42/1 in place of 2/0.15, scratch, schematic column, tt):
+   the temperature change of the gain grew from +0.69 to +1.01 % (1.8 V, 27 to 85 C): not applied.
+   Next: the generator's and the lines' shares at the same points (drift_ramp, drift_lines on the
+   drawn column), so that each part's temperature and supply change can be set small on its own
+   rather than against the other.
 
 ## The trim under mismatch (make trim-mismatch)
 

@@ -17,7 +17,7 @@ Where a row of the project's own configuration gates the finding, its name is gi
 | R6 | standard PMOS stacks have no headroom at ss | lvt devices where stacks need them; each block bench prints headroom_mv; rows for the column and the buffer at ss (`review_r6_headroom_column`, `review_r6_headroom_buffer`) | column 117 mV nominal, at least 111 mV over 30 samples (comparator bench, ss), buffer 51.8 mV (buffer bench, ss), servo 93 mV (servo bench, ss), array 197 mV (ramp bench, ss) | met at ss |
 | R7 | the sampling switch had a dead band at ss | lvt transmission gates; S1's resistance swept over 0.55 to 1.3 V at ss (`review_r7_switch_resistance`, benches/switch.sp) | 2.73 kohm at ss (switch bench, ss) | met |
 | R8 | three 40 MHz preamp stages do not settle in time | three stages of 125, 145, 155 MHz at ss; the comparator bench steps from the settled opposite side in both directions (`comparator_resolve`); power (`column_power`) | resolve 10.02 ns worst over 30 samples at ss (comparator bench); column power 247.9 uW at tt (power bench) | met |
-| R9 | the offset budget left out loads and stage 2; Cp | the preamp's first pair is lvt, W*L 30 um2; `comparator_offset_sigma` at ss; Cp printed by the switch bench | offset sigma 2.36 mV over 30 samples at ss (comparator bench); Cp 17.5 fF at tt, 19.3 at ss, 17.3 at ff (switch bench) | met |
+| R9 | the offset budget left out loads and stage 2; Cp | the preamp's first pair is lvt, W*L 30 um2; `comparator_offset_sigma` at ss; Cp printed by the switch bench | offset sigma 2.36 mV over 30 samples at ss (comparator bench, schematic column); Cp 17.5 fF at tt, 19.3 at ss, 17.3 at ff (switch bench, schematic); on the drawn column, extracted: 2.97 mV at ss, split by device in docs/notes/column.md item 20 (first pair 1.77, stage-1 lvt loads 1.69, stage 2 1.07 mV: the loads over their budget) | missed on the drawn column (signoff/pending) |
 | R10 | the preamp's gate charge enters the transfer | S3 to S6 hold the gates at VCM while sampling; `convert` includes +-0.2 V and +-0.1 V among its eight inputs | eight inputs within 0.8 LSB at tt, 1.8 at ss, 1.6 at ff (convert bench, sign-off run); the model's INL against the transistors is not built | met at every corner; the model part open |
 | R11 | the gain budget left out its own quantized read | the gain bench locates each transition from the top-plate difference read before every strobe, a least-squares line over the window (benches/channel.py, crossing_code); its test reads a known gain of +0.3 % and -0.25 % to within 0.02 % (tests/test_channel.py) | gain error from +0.412 to -0.402 % over tt, ss and ff at the four supply and temperature points (gain bench, sign-off run) | test met; `gain_error` missed by 0.012 % (signoff/pending) |
 | R12 | no CI time budget | preset windows (+-12 codes, +-32 for the trim); `make times` prints each bench's CPU time at each corner after the sign-off (scripts/bench_times.py) | see R13 | answered by R13's figures; the 45-minute bar is R13's |

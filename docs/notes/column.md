@@ -397,3 +397,39 @@ The drawn column's top plates carry 202 fF at tt against the schematic's estimat
 the sampled difference's attenuation a = Cs/(Cs + Cp) falls, the trim codes found at 1.8 V, 27 C
 fall by 5 to 38 codes and centre in review R1's range. The offset sigma row misses on the drawn
 column (signoff/pending).
+
+20. **The comparator's offset on the drawn column, by device** (row comparator_offset_sigma, 2.97
+    mV against 2.7 at ss, extracted). Method: a scratch copy of the comparator deck that signoff
+    writes, the kit's mismatch off, and for one schematic device at a time a DC source in series
+    with the gate of each of its extracted fingers, raising that device's |Vt| by one of the kit's
+    mismatch sigmas (the kit's own mismatch formula, finger by finger); the change of the located
+    offset from the nominal (-0.9326 mV) is that device's share; a group's share is the root sum of
+    squares over its devices (stage 3 ran one side and is doubled in quadrature). 38 offset searches
+    of about 24 s of CPU each, ss, 1.62 V, 0 C:
+
+    | group | share, mV | against review R9's budget |
+    |---|---|---|
+    | first pair xa1/xa2 (lvt 60/0.5) | 1.77 | 1.8 |
+    | stage-1 loads (lvt pfet diodes 60/0.6: 1.39; cross 30/0.6: 0.96) | 1.69 | 1.0 |
+    | stage 2 (pair 0.62, loads 0.88) | 1.07 | 0.6 |
+    | stage 3 | 0.45 | |
+    | latch | 0.16 | 0.3 |
+    | sampler S1 to S6 | about 0.07 | 0.4 (injection) |
+    | total, root sum of squares | 2.71 | |
+
+    The 30-sample figure, run again the same way (`signoff sim signoff/skydualramp.toml comparator
+    --corner ss -j 2`, 21.7 CPU-min), read 2.969 mV; the prediction of 2.71 is within the 30-sample
+    estimate's standard error (about 13 %). Not run: a per-sample check from each device's draws,
+    and runs with mismatch confined to one group. Cause: the lvt pfet's matching constant in the
+    kit (10.89 mV um against 5.856 for the standard pfet) makes the lvt loads of stages 1 and 2
+    carry about 1.7 and 0.9 mV where the budget took 1.0 and 0.6. The sampler's share is small, so
+    S1/S2's sizes do not move this row.
+    Attempt 1 (scratch, not applied): the stage-1 and stage-2 loads as standard pfet of the same
+    sizes (expected about 2.2 to 2.3 mV): the nominal comparator run at ss (`--samples 0`,
+    extracted) located the offset (-1.069 mV) but both resolve runs failed: COMP never crossed after
+    the step (cause not confirmed: the standard pfet's larger |Vt| at ss lowers the stages' output
+    levels and takes headroom from the next pairs and tails). Note: the comparator bench probes the
+    headroom replica's loads by model name, so a load's device type change needs those names in
+    benches/comparator.sp changed with it. Next: standard pfet for the stage-1 loads alone with the
+    resolve checked at ss first; longer lvt loads (L 1.2 at the same W/L, about sqrt(2) less); then
+    a larger first pair.
