@@ -30,13 +30,14 @@ to 1.98 V and 0 to 85 C.
 ## Results
 
 The tables below are those that `.ci/run` printed (spec/table.md of build/signoff/skydualramp and
-build/signoff/column) on a clean clone of commit 94b692a with an empty HOME, on 8 cores, on
-2026-12-24: 63 minutes in all, 426 CPU-minutes of benches in 80 runs, the longest run 19.0
-minutes (`make times`). The commit that carries these tables adds only documents to 94b692a.
+build/signoff/column) on a clean clone of commit c34112b with an empty HOME, on 8 cores, on
+2026-12-24: 55 minutes in all, 376 CPU-minutes of benches in 80 runs, the longest run 17.6
+minutes (`make times`). The commit that carries these tables adds only documents (docs/, README,
+the reasons in signoff/pending) to c34112b, whose circuits, benches and layout are those of 94b692a.
 The channel simulates the drawn column, extracted (capacitance only), with the ramp generator's
 blocks as schematics (signoff's status says "schematic" wherever a run holds a block not yet drawn).
 
-The channel (signoff/skydualramp.toml, kind models), verdict SIGNOFF FAIL:
+The channel (signoff/skydualramp.toml, kind models), verdict SIGNOFF OPEN:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -84,11 +85,8 @@ capacitance extraction; the planted layout fault caught by LVS), verdict SIGNOFF
 | the drawn column resolves +-0.5 LSB about its own offset, input step to valid held output, extracted | at most 12 | 11.157 | ns | ss | 9.9794 | 11.157 | met |
 | column pitch: the drawn column's width (the dual-slope paper's column is 14 um wide) | at most 14 | 10 | um | the bounding box of column | 10 | 10 | met (stretch) |
 
-That run's channel verdict was SIGNOFF FAIL: four rows missed that were not yet in the pending list
-(eight_inputs, review_r2_low_input, review_r4_polarity_plus, review_r4_polarity_minus, on the drawn
-column with S1/S2's larger PMOS halves; docs/notes.md). The commit that carries these tables enters
-them in [signoff/pending](signoff/pending) with their figures, which holds everything that is not
-met or not built, and CI prints that list. The whole `.ci/run` was not run again after that.
+[signoff/pending](signoff/pending) holds everything that is not met or not built, with its figure
+and reason, and CI prints that list.
 
 ## Set-up on a fresh machine
 
