@@ -21,7 +21,7 @@ Where a row of the project's own configuration gates the finding, its name is gi
 | R10 | the preamp's gate charge enters the transfer | S3 to S6 hold the gates at VCM while sampling; `convert` includes +-0.2 V and +-0.1 V among its eight inputs | eight inputs within 0.8 LSB at tt, 1.8 at ss, 1.6 at ff (convert bench, sign-off run); the model's INL against the transistors is not built | met at every corner; the model part open |
 | R11 | the gain budget left out its own quantized read | the gain bench locates each transition from the top-plate difference read before every strobe, a least-squares line over the window (benches/channel.py, crossing_code); its test reads a known gain of +0.3 % and -0.25 % to within 0.02 % (tests/test_channel.py) | gain error from +0.412 to -0.402 % over tt, ss and ff at the four supply and temperature points (gain bench, sign-off run) | test met; `gain_error` missed by 0.012 % (signoff/pending) |
 | R12 | no CI time budget | preset windows (+-12 codes, +-32 for the trim); `make times` prints each bench's CPU time at each corner after the sign-off (scripts/bench_times.py) | see R13 | answered by R13's figures; the 45-minute bar is R13's |
-| R13 | CI cost: 146 minutes on 8 cores (888 CPU-minutes), over CI's 120-minute limit | the ramp bench reads the code statically (a DC sweep of the whole generator, benches/ramp_static.py); every channel window ends 4 codes after its hit (8 for the gain bench), the logic moves the next input and raises fin, where the deck stops (tb/channel_seq.sv, benches/channel.py); `.option klu` in the channel decks; the convert bench in three ngspice runs side by side; the measurement tests beside the sign-off; no row, corner, sample or point dropped | 56 minutes in all, 376 CPU-minutes in 80 runs (ramp 102, gain 147, convert 82, comparator 19, servo 17, power 5, noise 3), the longest run 15.4 minutes of wall (convert at tt), `make times` in the clean-clone `.ci/run` of 4256c7d, schematic; the same figures measured with two extra simulations sharing the machine at low priority | open: attempt 1, 56 minutes (clean clone of 4256c7d); attempt 2, 63 minutes and 426 CPU-minutes in 80 runs, the longest 19.0 minutes, with the drawn column in the channel (clean clone of 94b692a: gain 151, ramp 118, convert 104, comparator 22, servo 18); over the 45-minute bar (signoff/pending, ci_time) |
+| R13 | CI cost: 146 minutes on 8 cores (888 CPU-minutes), over CI's 120-minute limit | the ramp bench reads the code statically (a DC sweep of the whole generator, benches/ramp_static.py); every channel window ends 4 codes after its hit (8 for the gain bench), the logic moves the next input and raises fin, where the deck stops (tb/channel_seq.sv, benches/channel.py); `.option klu` in the channel decks; the convert bench in three ngspice runs side by side; the measurement tests beside the sign-off; no row, corner, sample or point dropped | 56 minutes in all, 376 CPU-minutes in 80 runs (ramp 102, gain 147, convert 82, comparator 19, servo 17, power 5, noise 3), the longest run 15.4 minutes of wall (convert at tt), `make times` in the clean-clone `.ci/run` of 4256c7d, schematic; the same figures measured with two extra simulations sharing the machine at low priority | open: attempt 1, 56 minutes (clean clone of 4256c7d); attempt 2, 63 minutes and 426 CPU-minutes in 80 runs, the longest 19.0 minutes, with the drawn column in the channel (clean clone of 94b692a: gain 151, ramp 118, convert 104, comparator 22, servo 18); the same circuits and benches again on a clean clone of c34112b: 55 minutes, 376 CPU-minutes in 80 runs (gain 132, convert 98, ramp 95, comparator 21, servo 19), the longest 17.6 minutes; attempt 3, the trim shared between the runs of a corner, measured on a scratch copy and not applied (docs/notes.md item 8); over the 45-minute bar (signoff/pending, ci_time) |
 | R14 | `make demo` stopped at its 20-minute limit | the demo converts in one window ended 4 codes after its hit, KLU, and stops at fin; the README says how long it takes | code 615 for +0.1 V in 99 s at tt on one core (`make demo`, schematic, 28 clocks); about a minute of it is ngspice reading the netlist (docs/notes.md, 9) | met |
 | R15 | the ramp DNL figure was not trustworthy (a B-source decoder with no breakpoints: single codes 0.87 LSB off at tt, 3.09 in samples) | two methods: the static ramp bench in CI (benches/ramp_static.py, a DC sweep of the whole generator through all 1024 codes) and the transient at the converter's timing with PWL edges and breakpoints, read 25 ns after each 50 ns step (`make ramp-tran`, benches/ramp_tran.sp); both under the tests of benches/ramp_dnl.py | tt, nominal: static 0.00033 LSB, transient 0.0072 LSB, largest per-step difference 0.0071 LSB (`make ramp-tran`, schematic); at the strobes the unit gate moved 10 uV and the cascode gate 13 uV: no dynamic error; in the clean-clone `.ci/run` of 4256c7d, schematic: ramp_dnl 0.00065 LSB worst (ss), 0.165 over 16 samples, swing match 0.437 % worst sample | met; the static bench runs ngspice without signoff's HSPICE-compatibility line (signoff/pending, ramp_startup_file, tool:) |
 | R16 | gain falls about 1.7 % per volt; the column's share unmeasured | three drift benches split the shares (`make drift`, docs/crossings.md); the servo's output mirror mended (generator -0.06 to -0.08 % from 1.62 to 1.98 V); the lumped load opens with the measured column; S1/S2's NMOS halves turned off first (lines' drift at ff, 0 C -0.481 to -0.183 %, drift_lines, schematic) | with the schematic column and S1/S2 at 2 x 2.75/0.15 and 2 x 3/0.35, every gain point within +-0.2 % (docs/notes.md, gain error over supply, attempt 4); on the drawn column with S1/S2's PMOS halves at 15/0.6 (for the hold droop): ss 1.62 V 85 C -0.823 %, ss 1.98 V 0 C +0.406 %, ff 1.98 V 85 C +0.410 % (gain bench, extracted, one point at a time; all twelve points in the clean-clone run, README) | open: the PMOS half's input-following charge on the drawn column (signoff/pending, gain_error) |
