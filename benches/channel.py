@@ -10,9 +10,12 @@ impedances, a 20 MHz clock with 1 ns edges through 50 ohm, and the accumulator m
 Timing (architecture, timing of one conversion): the logic is held in reset for the first 230 ns
 (its outputs, and so the DAC, reach code 512 at the first clock edge, 0.5 ns, and the ramps settle
 from the operating point); the first rising clock edge after reset (250 ns) starts clock 0 of
-conversion 0; conversion i takes 2 + R_i clocks, R_i the codes it ran (its window W_i, or fewer
-where a tail ends it after the hit); the DAC sets code n of its window at clock 2 + n and the latch
-strobes 25 ns later. The logic moves the input to conversion i's 150 ns before its clock 0, while
+conversion 0; conversion i takes 3 + R_i clocks, R_i the codes it ran (its window W_i, or fewer
+where a tail ends it after the hit); TS is high from clock 0 rising to clock 2 falling (125 ns of
+tracking, review R21); the DAC sets code n of its window at clock 3 + n and the latch strobes 25 ns
+later. The DAC never reaches code 1023 (a conversion with no high decision reads 1023): a window
+ends at code 1022 at most, and a full-length conversion runs 1023 codes (1026 clocks). The logic
+moves the input to conversion i's 150 ns before its clock 0, while
 the previous conversion's top plates are isolated, and raises fin after the last result: the run
 stops there, so a bench pays only for the clocks it reads (review R13).
 """
@@ -28,6 +31,8 @@ FIRST_EDGE = 250e-9                           # clock 0 of the first conversion
 RESET_END = FIRST_EDGE - 20e-9                # reset is released between two rising edges
 LSB = 1.0 / 1024                              # differential, at the comparator
 VCM = 0.8
+SAMPLE_CLOCKS = 3                             # clocks 0 to 2: TS high from clock 0 rising to clock 2 falling
+LAST_CODE = 1022                              # the highest code on the DAC (1023 reads "no hit")
 STROBE = 25e-9                                # the latch strobes this long after a code step
 READ_BEFORE_STROBE = 1e-9                     # the top plates are read just before the strobe
 
@@ -52,12 +57,12 @@ class Conversion:
 
 def window_for(expected, half):
     """The window around an expected code: it starts `half` counted codes before it (plus the three
-    blanked ones) and ends `half` codes after it, kept inside 0..1023."""
+    blanked ones) and ends `half` codes after it, kept inside 0..1022."""
     if half < 7:
         raise ChannelError("a window starts at least 7 codes before the expected crossing")
     first = int(math.floor(expected)) - half
     preset = max(0, first - 3)
-    last = min(1023, int(math.ceil(expected)) + half)
+    last = min(LAST_CODE, int(math.ceil(expected)) + half)
     return preset, last - preset + 1
 
 
@@ -70,7 +75,7 @@ def starts(conversions, runs=None):
     times, t = [], FIRST_EDGE
     for run in runs:
         times.append(t)
-        t += (2 + run) * PERIOD
+        t += (SAMPLE_CLOCKS + run) * PERIOD
     return times, t
 
 
@@ -78,7 +83,7 @@ def strobe_reads(conversions, runs=None):
     """(conversion index, code, time) at which each code that ran has its top-plate difference read."""
     runs = runs or [conv.window for conv in conversions]
     times, _ = starts(conversions, runs)
-    return [(i, conv.preset + n, t0 + (2 + n) * PERIOD + STROBE - READ_BEFORE_STROBE)
+    return [(i, conv.preset + n, t0 + (SAMPLE_CLOCKS + n) * PERIOD + STROBE - READ_BEFORE_STROBE)
             for i, (conv, t0, run) in enumerate(zip(conversions, times, runs)) for n in range(run)]
 
 
@@ -88,14 +93,13 @@ def sequence_hex(conversions, trim_code=None):
         raise ChannelError(f"trim code {trim_code} is outside 0 to 63")
     words = [0x40 if trim_code is None else trim_code]
     for conv in conversions:
-        if not (0 <= conv.preset <= 1023 and 1 <= conv.window <= 1024 and conv.preset + conv.window <= 1024):
+        if not (0 <= conv.preset <= LAST_CODE and 1 <= conv.window <= LAST_CODE + 1
+                and conv.preset + conv.window <= LAST_CODE + 1):
             raise ChannelError(f"window {conv.preset}+{conv.window} leaves the code range")
         # a tail under 4 would end the window before the logic has moved the next input
         if conv.tail not in (0, *range(4, 16)):
             raise ChannelError(f"tail {conv.tail}: 0, or 4 to 15")
-        words.append(conv.tail << 20 | conv.preset << 10 | conv.window % 1024)   # 1024 codes: 0
-        if words[-1] == 0 and len(words) > 2:
-            raise ChannelError("a zero word ends the list: a full-length conversion from code 0 comes first")
+        words.append(conv.tail << 20 | conv.preset << 10 | conv.window)
     if len(words) > 63:
         raise ChannelError("at most 62 conversions in one run")
     return "".join(f"{word:06x}\n" for word in words + [0])
@@ -214,9 +218,8 @@ def read_log(text, conversions):
                 if (codes[k], runs[k]) == ((code, bool(hit)), run):
                     continue          # ngspice may print a line twice; the same record is fine
                 raise ChannelError(f"conversion {k} reported twice with different codes")
-            if k >= len(conversions) or (preset, window) != (conversions[k].preset, conversions[k].window % 1024):
+            if k >= len(conversions) or (preset, window) != (conversions[k].preset, conversions[k].window):
                 raise ChannelError(f"conversion {k} ran a window that was not asked for: {line!r}")
-            window = window or 1024                   # the logic reads a zero window as 1024 codes
             if not 1 <= run <= window or (run < window and not conversions[k].tail):
                 raise ChannelError(f"conversion {k} ran {run} codes of a {window}-code window: {line!r}")
             codes[k], runs[k] = (code, bool(hit)), run

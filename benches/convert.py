@@ -194,12 +194,11 @@ def trim_mismatch(folder):
 
 
 def full_length(folder):
-    """Outside CI (make full-length): +0.1 V converted in a full-length conversion (all 1024 codes,
-    1026 clocks) and then in a +-12-code preset window, trim code 32; the two codes must agree
-    within 1 LSB (architecture: the preset window stands for the full ramp). The full conversion
-    comes first: its sequence word is zero, which anywhere else ends the list."""
+    """Outside CI (make full-length): +0.1 V converted in a full-length conversion (codes 0 to
+    1022, 1026 clocks) and then in a +-12-code preset window, trim code 32; the two codes must agree
+    within 1 LSB (architecture: the preset window stands for the full ramp)."""
     vin = 0.1
-    convs = [ch.Conversion(vin, 0, 1024), ch.Conversion(vin, *ch.window_for(ideal_code(vin), HALF))]
+    convs = [ch.Conversion(vin, 0, ch.LAST_CODE + 1), ch.Conversion(vin, *ch.window_for(ideal_code(vin), HALF))]
     text = ch.deck(env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), convs, trim_code=32)
     _, out = simulate("full_length", text, folder, ch.sequence_hex(convs, 32))
     codes, _, _ = ch.read_log(out, convs)
@@ -261,8 +260,8 @@ def sampled_ramp(run, inputs, convs, ran):
 
     def lines_at(k, before):
         t_ts = ch.falling_crossing(t, data["v(ts_a)"], half, starts[k])
-        if not starts[k] + 70e-9 < t_ts < starts[k] + 85e-9:
-            raise ch.ChannelError(f"TS fell {t_ts - starts[k]:.3e} s after clock 0, not near 75 ns")
+        if not starts[k] + 120e-9 < t_ts < starts[k] + 135e-9:
+            raise ch.ChannelError(f"TS fell {t_ts - starts[k]:.3e} s after clock 0, not near 125 ns")
         return [ch.value_at(t, data[n], t_ts - before) for n in lines]
 
     zero = inputs.index(0.0)
@@ -302,7 +301,7 @@ def demo(folder):
     vin, note = demo_input.check(os.environ.get("DEMO_VIN", "0.1"))
     if note:
         print(f"# {note}")
-    expected = min(max(ideal_code(vin), 0.0), 1023.0)
+    expected = min(max(ideal_code(vin), 0.0), float(ch.LAST_CODE))
     conv = ch.Conversion(vin, *ch.window_for(expected, HALF), TAIL)
     text = ch.deck(env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), [conv], trim_code=32)
     _, out = simulate("demo", text, folder, ch.sequence_hex([conv], 32))

@@ -69,7 +69,7 @@ module channel_seq (
 
     // the window given to adc_ctrl: the word's window, cut to `tail` codes after the hit
     logic [3:0]  tail;
-    logic [10:0] wlen, wlen_eff;    // codes in the window (1 to 1024): as asked, and as run
+    logic [10:0] wlen, wlen_eff;    // codes in the window (1 to 1023): as asked, and as run
     logic        got;               // a counted decision of this conversion read high
     logic [10:0] nh;                // window index of that decision
     logic [10:0] ck;                // clock index within the conversion (0 = clock 0)
@@ -83,9 +83,9 @@ module channel_seq (
     always_comb begin
         tail     = seq[k + 6'd1][23:20];
         preset   = seq[k + 6'd1][19:10];
-        wlen     = seq[k + 6'd1][9:0] == 10'd0 ? 11'd1024 : {1'b0, seq[k + 6'd1][9:0]};
+        wlen     = seq[k + 6'd1][9:0] == 10'd0 ? 11'd1023 : {1'b0, seq[k + 6'd1][9:0]};
         wlen_eff = (tail != 4'd0 && got && nh + 11'd1 + 11'(tail) < wlen) ? nh + 11'd1 + 11'(tail) : wlen;
-        window   = wlen_eff[9:0];       // 1024 is written as 0, as adc_ctrl reads it
+        window   = wlen_eff[9:0];
     end
 
     adc_ctrl u_ctrl (
@@ -114,8 +114,9 @@ module channel_seq (
                 got <= 1'b1;
                 nh  <= {1'b0, count - preset};
             end
-            // clock 2 + wlen_eff is the next clock 0: move the input at clock wlen_eff - 1
-            if (!moved && ck >= 11'd2 && ck + 11'd2 >= wlen_eff && more) begin
+            // clock 3 + wlen_eff is the next clock 0: move the input at clock wlen_eff, three
+            // clocks before it, and never before TS has fallen (clock 2 falling)
+            if (!moved && ck >= 11'd3 && ck + 11'd1 >= wlen_eff && more) begin
                 moved <= 1'b1;
                 sel   <= sel + 6'd1;
             end

@@ -18,31 +18,33 @@ def test_window_starts_before_the_crossing_with_blanking():
 
 
 def test_window_kept_inside_the_code_range():
-    assert ch.window_for(1023, 14) == (1006, 18)
+    assert ch.window_for(1022, 14) == (1005, 18)     # the DAC's last code is 1022
+    assert ch.window_for(1023, 14) == (1006, 17)
     assert ch.window_for(0, 14) == (0, 15)
 
 
 def test_schedule_and_strobe_times():
     convs = [ch.Conversion(0.0, 10, 5), ch.Conversion(0.1, 20, 4)]
     times, end = ch.starts(convs)
-    assert times == pytest.approx([250e-9, 250e-9 + 7 * 50e-9])
-    assert end == pytest.approx(250e-9 + 13 * 50e-9)
+    # three sampling clocks (TS high from clock 0 rising to clock 2 falling), then the window
+    assert times == pytest.approx([250e-9, 250e-9 + 8 * 50e-9])
+    assert end == pytest.approx(250e-9 + 15 * 50e-9)
     reads = ch.strobe_reads(convs)
-    # code 10 is set at clock 2 (350 ns) and read 1 ns before its strobe 25 ns later
-    assert reads[0] == (0, 10, pytest.approx(374e-9))
+    # code 10 is set at clock 3 (400 ns) and read 1 ns before its strobe 25 ns later
+    assert reads[0] == (0, 10, pytest.approx(424e-9))
     assert reads[5][:2] == (1, 20)
-    assert reads[5][2] == pytest.approx(times[1] + 100e-9 + 24e-9)
+    assert reads[5][2] == pytest.approx(times[1] + 150e-9 + 24e-9)
 
 
 def test_schedule_follows_the_codes_run():
     # the first window ended after 3 of its 5 codes: the second starts two clocks sooner
     convs = [ch.Conversion(0.0, 10, 5, 4), ch.Conversion(0.1, 20, 4)]
     times, end = ch.starts(convs, [3, 4])
-    assert times == pytest.approx([250e-9, 250e-9 + 5 * 50e-9])
-    assert end == pytest.approx(250e-9 + 11 * 50e-9)
+    assert times == pytest.approx([250e-9, 250e-9 + 6 * 50e-9])
+    assert end == pytest.approx(250e-9 + 13 * 50e-9)
     reads = ch.strobe_reads(convs, [3, 4])
     assert [r[:2] for r in reads[:4]] == [(0, 10), (0, 11), (0, 12), (1, 20)]
-    assert reads[3][2] == pytest.approx(times[1] + 100e-9 + 24e-9)
+    assert reads[3][2] == pytest.approx(times[1] + 150e-9 + 24e-9)
     with pytest.raises(ch.ChannelError):      # more codes than the window holds
         ch.starts(convs, [6, 4])
     with pytest.raises(ch.ChannelError):      # one run for each conversion
@@ -55,12 +57,13 @@ def test_sequence_words():
     text = ch.sequence_hex([ch.Conversion(0.0, 497, 31, 4)], trim_code=35)
     assert text.split()[1] == f"{4 << 20 | 497 << 10 | 31:06x}" == "47c41f"
     assert ch.sequence_hex([ch.Conversion(0.0, 1, 2)], None).split()[0] == "000040"
-    # a full-length conversion: 1024 codes from 0, written as window 0 as the logic reads it
-    assert ch.sequence_hex([ch.Conversion(0.0, 0, 1024)], 32).split()[1] == "000000"
-    with pytest.raises(ch.ChannelError):       # anywhere but first it would end the list
-        ch.sequence_hex([ch.Conversion(0.0, 497, 31), ch.Conversion(0.0, 0, 1024)], 32)
-    with pytest.raises(ch.ChannelError):
-        ch.sequence_hex([ch.Conversion(0.0, 1, 1024)], 32)
+    # a full-length conversion: codes 0 to 1022 (the DAC never reaches 1023), anywhere in the list
+    assert ch.sequence_hex([ch.Conversion(0.0, 0, 1023)], 32).split()[1] == f"{1023:06x}"
+    assert ch.sequence_hex([ch.Conversion(0.0, 497, 31), ch.Conversion(0.0, 0, 1023)], 32).split()[2] == "0003ff"
+    for preset, window in ((0, 1024), (1, 1023), (1022, 2)):     # past code 1022
+        with pytest.raises(ch.ChannelError):
+            ch.sequence_hex([ch.Conversion(0.0, preset, window)], 32)
+    assert ch.sequence_hex([ch.Conversion(0.0, 1022, 1)], 32).split()[1] == f"{1022 << 10 | 1:06x}"
     with pytest.raises(ch.ChannelError):
         ch.sequence_hex([ch.Conversion(0.0, 1000, 30)], 32)
     with pytest.raises(ch.ChannelError):
@@ -99,10 +102,10 @@ def test_read_log_fails_on_garbled_missing_or_foreign_records():
         ch.read_log((CASES / "good.log").read_text(), [ch.Conversion(0.0, 497, 31), ch.Conversion(0, 99, 31)])
     with pytest.raises(ch.ChannelError):   # more codes run than the window holds
         ch.read_log("SEQ conv=0 preset=497 window=31 run=32 code=514 hit=1\n", convs)
-    full = [ch.Conversion(0.1, 0, 1024)]
-    assert ch.read_log("SEQ conv=0 preset=0 window=0 run=1024 code=615 hit=1\n", full)[:2] == ([(615, True)], [1024])
+    full = [ch.Conversion(0.1, 0, 1023)]
+    assert ch.read_log("SEQ conv=0 preset=0 window=1023 run=1023 code=615 hit=1\n", full)[:2] == ([(615, True)], [1023])
     with pytest.raises(ch.ChannelError):
-        ch.read_log("SEQ conv=0 preset=0 window=0 run=1025 code=615 hit=1\n", full)
+        ch.read_log("SEQ conv=0 preset=0 window=1023 run=1024 code=615 hit=1\n", full)
 
 
 def test_ngspice_log_errors():

@@ -32,8 +32,8 @@ module reset_tb;
         #29 check;                 // after the first rising edge (25 ns), reset held
         #100 check;                // reset still held
         rst_n = 1'b1;
-        repeat (12) begin
-            @(negedge clk) check;  // through one conversion of 2 + 8 clocks
+        repeat (13) begin
+            @(negedge clk) check;  // through one conversion of 3 + 8 clocks
             comp = (count >= 10'd104);
         end
         $display("reset_unknowns = %0d", unknowns);
