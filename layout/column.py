@@ -258,17 +258,27 @@ class Column:
         """Draw each net's met2 track from its lowest to its highest via (or to the ends given) and
         check that no two nets share a track where their spans come within 0.14 um."""
         ends = ends or {}
-        spans = {}
+        points = {}             # track -> [(y, net)]: the vias and the ends asked for
         for net, vs in self.vias.items():
             for k, y in vs:
-                spans.setdefault((net, k), []).append(y)
+                points.setdefault(k, []).append((y, net))
         for (net, k), (a, b) in ends.items():
-            spans.setdefault((net, k), []).extend([a, b])
+            points.setdefault(k, []).extend([(a, net), (b, net)])
+        # a net's track runs from one of its points to the next unless another net's point lies
+        # between them (a supply may hold a track in some regions and leave it to another in others)
         segs = {}
-        for (net, k), ys in spans.items():
-            a, b = min(ys) - 0.2, max(ys) + 0.2
-            segs.setdefault(k, []).append((a, b, net))
-            self.box("m2", tx(k) - TRK_W / 2, a, tx(k) + TRK_W / 2, b)
+        for k, pts in points.items():
+            pts.sort()
+            runs = []           # [net, first y, last y]
+            for y, net in pts:
+                if runs and runs[-1][0] == net:
+                    runs[-1][2] = y
+                else:
+                    runs.append([net, y, y])
+            for net, y0, y1 in runs:
+                a, b = y0 - 0.2, y1 + 0.2
+                segs.setdefault(k, []).append((a, b, net))
+                self.box("m2", tx(k) - TRK_W / 2, a, tx(k) + TRK_W / 2, b)
         bad = []
         for k, ss in segs.items():
             ss.sort()
@@ -311,8 +321,9 @@ CAP_X = (0.74, P - 0.74 - CAP_W)          # capacitor P (TOPP over RAMP_N), capa
 def n2_rows(c, y):
     """Latch NMOS and the clock inverter's NMOS."""
     t = TRACK
-    y = c.row(y, "n", 0.15, [(2, ["CK", "LL", "VSS"]), (1, ["VSS", "LR", "COMP"])],
-              {"LL": "CLK", "LR": "QB"}, up=["CK", "COMP"], track=t, name="xikn xo2") + 0.3
+    y = c.row(y, "n", 0.15, [(2, ["CK", "LL", "VSS"]), (1, ["VSS", "LR", "COMP", "UR", "VSS"])],
+              {"LL": "CLK", "LR": "QB", "UR": "RST"}, up=["CK", "COMP"], track=t,
+              name="xikn xo2 xo4") + 0.3
     y = c.row(y, "n", 0.15, [(0.5, ["VSS", "LL", "Q", "UR", "VSS", "LR", "Q"])],
               {"LL": "SB", "UR": "QB", "LR": "RST"}, up=["Q"], track=t, name="xh8 xh9 xh10") + 0.3
     y = c.row(y, "n", 0.15, [(0.5, ["VSS", "LL", "QB", "UR", "VSS"])],
@@ -348,8 +359,10 @@ def p2_rows(c, y):
               {"LL": "A", "UR": "B"}, up=["SA", "SB"], track=t, name="xi1p xi2p") + 0.3
     y = c.row(y, "p", 0.15, [(3, ["VDD", "LL", None, "UR", None, "LR", "Q"])],
               {"LL": "SB", "UR": "RST", "LR": "QB"}, up=["Q"], track=t, name="xh5 xh6 xh7") + 0.3
-    y = c.row(y, "p", 0.15, [(2, ["COMP", "LL", "VDD"]), (2, ["VDD", "LR", None, "UR", "QB"])],
-              {"LL": "QB", "LR": "SA", "UR": "Q"}, up=["COMP"], track=t, name="xo1 xh1 xh2") + 0.3
+    # the output NOR's series PMOS (COMP | QB | PO1 | RST | VDD), then xh1, xh2
+    y = c.row(y, "p", 0.15, [(3, ["COMP", "LL", None, "UL", "VDD"]), (2, ["VDD", "LR", None, "UR", "QB"])],
+              {"LL": "QB", "UL": "RST", "LR": "SA", "UR": "Q"}, up=["COMP"], track=t,
+              name="xo1 xo3 xh1 xh2") + 0.3
     y = c.row(y, "p", 0.15, [(2, ["CK", "LL", "VDD", "LL", "CK"])],
               {"LL": "CLK"}, up=["CK"], track=t, name="xik") + 0.3
     # stage 3 loads: 8/0.5 diodes, 4/0.5 cross (fingers of 2 um, two rows)
@@ -358,9 +371,10 @@ def p2_rows(c, y):
     # stage 2 loads: 20/0.5 and 10/0.5 (fingers of 5 um)
     for i in range(2):
         y = load_row(c, y, 0.5, 5, "A2N", "A2P", "xd21 xd22 xc21 xc22") + 0.3
-    # stage 1 loads: 60/0.6 and 30/0.6 (fingers of 7.5 um)
-    for i in range(4):
-        y = load_row(c, y, 0.6, 7.5, "A1N", "A1P", "xd11 xd12 xc11 xc12") + (0.3 if i < 3 else 0)
+    # stage 1 loads: 60/0.6 and 30/0.6 (fingers of 7.5 um); the rows alternate mirror images, so
+    # that A1N and A1P each have two lower and two upper bars
+    for i, (dn, dp) in enumerate((("A1N", "A1P"), ("A1P", "A1N"), ("A1P", "A1N"), ("A1N", "A1P"))):
+        y = load_row(c, y, 0.6, 7.5, dn, dp, "xd11 xd12 xc11 xc12") + (0.3 if i < 3 else 0)
     return y
 
 
@@ -399,12 +413,17 @@ def n1_rows(c, y):
     # stage-1 pair, lvt 60/0.5 a side: four rows A B / B A / B A / A B (common centroid), two
     # fingers of 7.5 um a side in each row, a dummy finger at each end (gate, source and drain all on
     # T1: a shorted device, which LVS drops and the schematic need not list)
+    # The gates' contacts alternate too: GN's fingers are contacted on the lower poly bar (left) in
+    # the first and third rows and on the upper bar (right) in the second and fourth, GP's the other
+    # way, so that each gate line has two lower and two upper bars, as its mirror image has.
     for i, order in enumerate(("AB", "BA", "BA", "AB")):
-        if order == "AB":
-            items = ["T1", "UL", "T1", "LL", "A1N", "LL", "T1", "UR", "A1P", "UR", "T1", "LR", "T1"]
-        else:
-            items = ["T1", "UL", "T1", "UR", "A1P", "UR", "T1", "LL", "A1N", "LL", "T1", "LR", "T1"]
-        y = c.row(y, "n", 0.5, [(7.5, items)], {"LL": "GN", "UR": "GP", "UL": "T1", "LR": "T1"},
+        gl, gu = ("GN", "GP") if i % 2 == 0 else ("GP", "GN")
+        left = "A1N" if order == "AB" else "A1P"
+        right = "A1P" if order == "AB" else "A1N"
+        kl = "LL" if left == ("A1N" if gl == "GN" else "A1P") else "UR"
+        kr = "UR" if kl == "LL" else "LL"
+        items = ["T1", "UL", "T1", kl, left, kl, "T1", kr, right, kr, "T1", "LR", "T1"]
+        y = c.row(y, "n", 0.5, [(7.5, items)], {"LL": gl, "UR": gu, "UL": "T1", "LR": "T1"},
                   up=["A1N", "A1P"], lvt=True, track=t, name="xa1 xa2") + 0.3
     # sampler driver NMOS
     y = c.row(y, "n", 1.0, [(0.42, ["N1", "LL", "VSS", "UR", "D1"])],
@@ -483,9 +502,9 @@ def build():
     y = 0.5
     regions = {}
     for name, kind, rows, sup, ks in (("N2", "n", n2_rows, "VSS", [0]), ("P2", "p", p2_rows, "VDD", [16]),
-                                      ("N1", "n", n1_rows, "VSS", [0, *SHIELD]),
-                                      ("P1", "p", p1_rows, "VDD", [16]),
-                                      ("N3", "n", n3_rows, "VSS", [0, *SHIELD])):
+                                      ("N1", "n", n1_rows, "VSS", [0, *SHIELD, 16]),
+                                      ("P1", "p", p1_rows, "VDD", [0, 16]),
+                                      ("N3", "n", n3_rows, "VSS", [0, *SHIELD, 16])):
         r0 = y
         y1 = rows(c, r0 + 0.41 + 0.5)
         r1 = y1 + 0.5 + 0.41
@@ -524,9 +543,18 @@ def build():
         ends[(top, k)] = (yi1 - 0.75, yi1 - 0.75)
     ends[("COMP", TRACK["COMP"])] = (0.2, 0.2)
     c.label("m2lbl", "COMP", tx(TRACK["COMP"]), 0.2)
-    # VDD and VSS whole height
-    ends[("VSS", 0)] = (0.2, ytr - 1.0)
-    ends[("VDD", 16)] = (0.2, ytr - 1.0)
+    # The outer tracks 0 and 16 carry the same supply side by side wherever GP and GN run beside
+    # them (N1, P1, N3: VSS, VDD, VSS on both), so that the two gate lines have the same neighbours;
+    # in N2 and P2 track 0 is VSS and track 16 VDD.  VDD reaches P1 from P2 on two met4 lines at the
+    # cell's edges (x = 0.4 and 9.6, mirror images), from P2's VDD strap to P1's; VSS reaches N3 on
+    # tracks 0 and 16 and on the shields 2 and 14.
+    ends[("VSS", 0)] = (0.2, 0.2)
+    ends[("VDD", 16)] = (0.2, 0.2)
+    y_p2, y_p1 = regions["P2"][0] + 0.205, regions["P1"][0] + 0.205
+    for xm in (0.4, P - 0.4):
+        c.box("m4", xm - 0.2, y_p2 - 0.25, xm + 0.2, y_p1 + 0.25)
+        c.sq("via3", xm, y_p2, 0.2)
+        c.sq("via3", xm, y_p1, 0.2)
     # global inputs: a met3 strap across the cell (between two of the net's vias where they lie
     # apart, else just past its last one), 0.85 um or more from every other strap
     for net in ("CLK", "RST", "IB", "TS", "VCM"):
@@ -541,6 +569,13 @@ def build():
         c.box("m3", 0.0, ys - 0.25, P, ys + 0.25)
         c.sq("via2", tx(k), ys, 0.2)
         c.label("m3lbl", net, 0.5 if net not in ("VDD", "VSS") else 9.5, ys)
+    # the two lines of each differential pair run over the same length: each track is drawn from
+    # the lower of the two lines' lowest vias to the higher of their highest
+    for p_, n_ in (("GP", "GN"), ("A1P", "A1N"), ("TOPP", "TOPN")):
+        ys = [yy for net in (p_, n_) for k, yy in c.vias[net] if k == TRACK[net]]
+        ys += [yy for net in (p_, n_) for (nn, k), ab in ends.items() if nn == net for yy in ab]
+        for net in (p_, n_):
+            ends[(net, TRACK[net])] = (min(ys), max(ys))
     bad = c.tracks(ends)
     return c, bad, (P, ycell), regions
 
