@@ -114,16 +114,15 @@ def high(name, code):
 
 
 # ---------------------------------------------------------------------------------------------
-# Static deck: a DC sweep of VS, a step counter (0, 1, 2, ...), through a schedule in which one
-# input at a time moves from rail to rail over FLIP sweep steps, along a half cosine (its first and
-# last moves are small: ngspice's DC sweep starts each point from a linear extrapolation of the last
-# two, which a sharp start or stop of a move throws off), then every input rests for REST steps and
-# the last of these is the read of the code. From code k-1 to k the inputs that change move in the
-# order B0, B1, B2, T. Each input is a B-source of v(vs) (a PWL table) through 1 kohm; a node CD,
-# also a PWL of v(vs), carries the code: an integer at each read, a fraction everywhere else.
+# Static deck: a DC sweep of VS, a step counter (0, 1, 2, ...), through a schedule in which every
+# input that the decoder changes from code k-1 to k (B0, B1, B2, and a T input at each eighth code)
+# moves from rail to rail in one sweep step, and that step is the read of code k: 1024 reads after
+# START rest steps at code 0. Each input is a B-source of v(vs) (a PWL table) through 1 kohm; a
+# node CD, also a PWL of v(vs), carries the code: an integer at each read (-0.5 before code 0).
+# An earlier schedule moved one input a step and rested a step before each read (2943 steps); at
+# tt this one reads the same DNL to 1.4e-7 LSB in 29,094 Newton iterations against 67,166
+# (docs/notes.md item 14).
 # ---------------------------------------------------------------------------------------------
-FLIP = 1                 # sweep steps over which one input moves from rail to rail
-REST = 1                 # sweep steps with every input at rest before a read (the read is the last)
 START = 3                # rest steps at code 0 before its read (the sweep's first points)
 ORDER = ["b0", "b1", "b2"]
 
@@ -141,7 +140,6 @@ def flips(name):
 def schedule():
     """Return (tables, code, nsteps): for each input its PWL points (step, level 0..1), the PWL
     points of the code node, and the number of sweep steps; reads at integer code values."""
-    import math
     names = inputs()
     level = {n: (1.0 if high(n, 0) else 0.0) for n in names}
     tables = {n: [(0, level[n])] for n in names}
@@ -150,17 +148,12 @@ def schedule():
     for k in range(1, 1024):
         moving = [n for n in ORDER if high(n, k) != high(n, k - 1)]
         moving += ["t%d" % (k // 8 - 1)] if k % 8 == 0 else []
-        code.append((s + 1, k - 0.5))
         for n in moving:
             new = 1.0 if high(n, k) else 0.0
-            old = level[n]
-            tables[n].append((s, old))
-            for j in range(1, FLIP + 1):
-                tables[n].append((s + j, old + (new - old) * (1 - math.cos(math.pi * j / FLIP)) / 2))
+            tables[n].append((s, level[n]))
+            tables[n].append((s + 1, new))
             level[n] = new
-            s += FLIP
-        s += REST
-        code.append((s - 1, k - 0.5))
+        s += 1
         code.append((s, float(k)))
     code.append((s + 1, 1023.5))
     for n in names:
@@ -187,9 +180,9 @@ def static_deck():
            "* benches/ramp_static.py, which puts the corner's models and the blocks in front.",
            "* The whole generator (spice/ramp_gen.sp: servo, array, two buffers) with each ramp line",
            "* under its column load. A DC sweep of VS, a step counter, through a schedule from code 0 to",
-           "* 1023: from code k-1 to k each input that the logic's decoder changes (B0, B1, B2, then the",
-           "* T input) moves from rail to rail in its own step, one input a step, so that Newton goes",
-           "* on from the last point; then every input rests at its rail and the code is read. Each",
+           "* 1023: from code k-1 to k every input that the logic's decoder changes (B0, B1, B2, and a",
+           "* T input at each eighth code) moves from rail to rail in one step, and that step is the",
+           "* read of code k, Newton going on from the last point (docs/notes.md item 14). Each",
            "* input is a B-source of v(vs) through 1 kohm (a logic gate's drive); the node CD carries the",
            "* code, an integer at each read. The sweep runs with the buffers' bias currents at 0: their",
            "* PMOS input gates load RP, RN with nothing at DC, so RP, RN are those of the biased",

@@ -10,11 +10,12 @@
 
 Each file is wrdata with one scale column and a header of names: cd, v(rp), v(rn), v(ramp_p),
 v(ramp_n) (more columns are allowed). cd is the code; the rows at integer codes 0..1023, each once
-and in order, are the transfer. In the static file every other row has a fractional cd (the sweep's
-steps between reads) and is left out; the sweep ran with the buffers unbiased, so its RAMP_P,
-RAMP_N are not used: the swing is read from ramp_ends.txt, the same columns at codes 0 and 1023
-(two rows, in that order) solved again with the buffers biased, whose RP and RN must agree with the
-sweep's within END_TOL (20 uV): else the two solutions are not the same circuit. In the transient file
+and in order, are the transfer. In the static file any row with a fractional cd (the sweep's
+first steps, before code 0, and any step between reads) is left out; the sweep ran with the
+buffers unbiased, so its RAMP_P, RAMP_N are not used: the swing is read from ramp_ends.txt, the
+same columns at codes 0 and 1023 (two rows, in that order) solved again with the buffers biased,
+whose RP and RN must agree with the sweep's within END_TOL (20 uV): else the two solutions are
+not the same circuit. In the transient file
 the rows before code 0 (cd < 0) are code 0 held and the rows after 1023 are code 1023 held (at
 least 10 codes past it): the swing is read at the ends of the holds (the row just before code 0 and
 the last row), where the buffers have settled. RP, RN are the array outputs (the buffers,

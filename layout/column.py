@@ -368,13 +368,21 @@ def p2_rows(c, y):
     # stage 3 loads: 8/0.5 diodes, 4/0.5 cross (fingers of 2 um, two rows)
     for i in range(2):
         y = load_row(c, y, 0.5, 2, "PN", "PO", "xd31 xd32 xc31 xc32") + 0.3
-    # stage 2 loads: 20/0.5 and 10/0.5 (fingers of 5 um)
+    # stage 2 loads: 28/0.7 and 14/0.7 (fingers of 7 um)
     for i in range(2):
-        y = load_row(c, y, 0.5, 5, "A2N", "A2P", "xd21 xd22 xc21 xc22") + 0.3
-    # stage 1 loads: 60/0.6 and 30/0.6 (fingers of 7.5 um); the rows alternate mirror images, so
-    # that A1N and A1P each have two lower and two upper bars
-    for i, (dn, dp) in enumerate((("A1N", "A1P"), ("A1P", "A1N"), ("A1P", "A1N"), ("A1N", "A1P"))):
-        y = load_row(c, y, 0.6, 7.5, dn, dp, "xd11 xd12 xc11 xc12") + (0.3 if i < 3 else 0)
+        y = load_row(c, y, 0.7, 7, "A2N", "A2P", "xd21 xd22 xc21 xc22") + 0.3
+    # stage 1 loads: 90/0.9 and 45/0.9 (fingers of 11.25 um), three fingers a row: a row on (a, b) holds a's diode, b's diode and
+    # the cross device that drains into b (gate a), sharing VDD; eight rows hold 8 diode fingers a
+    # side and 4 cross fingers a side.  Net a is contacted on the lower bar and b on the upper: A1N
+    # is a in rows 0, 3, 4, 7 and b in the others, and the odd rows are drawn mirror images in x, so
+    # that each side has four lower and four upper bars and its fingers spread alike.
+    for i in range(8):
+        a, b = ("A1N", "A1P") if i in (0, 3, 4, 7) else ("A1P", "A1N")
+        items = [a, "LL", "VDD", "UR", b, "LL", "VDD"]
+        if i % 2:
+            items = items[::-1]
+        y = c.row(y, "p", 0.9, [(11.25, items)], {"LL": a, "UR": b}, lvt=True, track=TRACK,
+                  name="xd11 xd12 xc11 xc12") + (0.3 if i < 7 else 0)
     return y
 
 
@@ -394,16 +402,16 @@ def pair_rows(c, y, order, wf, l, dn, dp, gn, gp, t, lvt=False, name=""):
 def n1_rows(c, y):
     """Preamp NMOS (stage 2 and its tail, stage 3 and its tail with the bias diode, stage 1's
     tail, the stage-1 pair), then the sampler driver's NMOS.  Bias and tails all use fingers of
-    2/0.5, so that the mirror ratios are finger counts: xmb 2, xt3 3, xt2 6, xt1 15."""
+    2/0.5, so that the mirror ratios are finger counts: xmb 2, xt3 4, xt2 8, xt1 15."""
     t = TRACK
     # stage 2: 16/0.5 a side (xb1: A2N, gate A1P; xb2: A2P, gate A1N), ABBA
     y = pair_rows(c, y, ("BA", "AB"), 4, 0.5, "A2P", "A2N", "A1N", "A1P", "T2", name="xb1 xb2")
-    y = c.row(y, "n", 0.5, [(2, ["VSS", "LL", "T2", "LL", "VSS", "LL", "T2", "LL", "VSS", "LL", "T2",
-                                 "LL", "VSS"])],
+    y = c.row(y, "n", 0.5, [(2, ["VSS"] + ["LL", "T2", "LL", "VSS"] * 4)],
               {"LL": "IB"}, up=["T2"], track=t, name="xt2") + 0.3
     # stage 3: 8/0.5 a side (xe1: PN, gate A2P; xe2: PO, gate A2N)
     y = pair_rows(c, y, ("BA", "AB"), 2, 0.5, "PO", "PN", "A2N", "A2P", "T3", name="xe1 xe2")
-    y = c.row(y, "n", 0.5, [(2, ["T3", "LL", "VSS", "LL", "T3", "LL", "VSS", "LL", "IB", "LL", "VSS"])],
+    y = c.row(y, "n", 0.5, [(2, ["VSS", "LL", "T3", "LL", "VSS", "LL", "T3", "LL", "VSS", "LL", "IB",
+                                 "LL", "VSS"])],
               {"LL": "IB"}, up=["T3"], track=t, name="xt3 xmb") + 0.3
     y = c.row(y, "n", 0.5, [(2, ["VSS"] + ["LL", "T1", "LL", "VSS"] * 4)],
               {"LL": "IB"}, up=["T1"], track=t, name="xt1 a") + 0.3
@@ -469,7 +477,7 @@ def switch_rows(c, y, kind, l, w12, w36, g12, g34, g56, lvt=True, order=("12", "
 
 
 def p1_rows(c, y):
-    """Sampler driver PMOS, then the switches' PMOS halves (S1/S2 lvt 15/0.6, one finger each, as in
+    """Sampler driver PMOS, then the switches' PMOS halves (S1/S2 lvt 12/0.55, one finger each, as in
     the schematic: the lvt pfet's hold leakage falls with L and is larger per finger at narrow
     width; S5, S6 lvt 1/0.35; S3 and S4 are NMOS alone)."""
     t = TRACK
@@ -485,7 +493,7 @@ def p1_rows(c, y):
               {"LL": "D1", "UR": "S34B", "LR": "S56"}, up=["S56B"], track=t, name="xb1p xb2p xc3p") + 0.3
     y = c.row(y, "p", 0.15, [(2, ["VDD", "LL", None, "UR", "S56"])],
               {"LL": "TS", "UR": "D2"}, track=t, name="xc1p xc2p") + 0.3
-    return switch_rows(c, y, "p", 0.35, 15, 1, "S12B", None, "S56B", order=("3456", "12"), l12=0.6,
+    return switch_rows(c, y, "p", 0.35, 12, 1, "S12B", None, "S56B", order=("3456", "12"), l12=0.55,
                        nf12=1)
 
 

@@ -17,16 +17,16 @@ cbn RAMP_P VSS 1.26p
 * series with Cs while the ramps run)
 ctp TOPP VSS 0.95p
 ctn TOPN VSS 0.95p
-* S1, S2 x 63: lvt nfet 2 x 5/0.15 and lvt pfet 15/0.6, the sampler's S1, S2 (spice/sampler.sp).
+* S1, S2 x 63: lvt nfet 2 x 5/0.15 and lvt pfet 12/0.55, the sampler's S1, S2 (spice/sampler.sp).
 * Their size and timing set what the 63 switches inject into their top plates as TS falls, and so
 * the kick on the ramp lines that the measured column samples at the same instant: every column's
 * S1 opens together in the macro, so the lumped ones must open when the measured one does.
 xs1na VIP S12  TOPP VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=63 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xs1nb VIP S12  TOPP VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=63 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xs1p  VIP S12B TOPP VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=0.6 m=63 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xs1p  VIP S12B TOPP VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.55 m=63 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xs2na VIN S12  TOPN VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=63 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xs2nb VIN S12  TOPN VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=63 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xs2p  VIN S12B TOPN VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=0.6 m=63 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xs2p  VIN S12B TOPN VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.55 m=63 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * driver: the sampler's own S1 driver, 63 copies of each device (m = 63 on kit devices): TS through
 * four slow inverters to D2, S12X = NAND(TS, D2), S12 = NOT(S12X) on the NMOS halves, S12B = NOT(S12)
 * on the PMOS halves (the NMOS halves open first), so that the lumped switches open and close when

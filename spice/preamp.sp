@@ -2,42 +2,56 @@
 * Ports: VDD VSS IB INP INN OUTP OUTN.  OUTP rises when INP > INN.
 * Each stage: an NMOS pair with an lvt PMOS diode load and a cross-coupled lvt PMOS load at
 * half the diode's width (cross/diode = 0.5: gain 2*gm_n/gm_diode, no hysteresis).
-* Aim: gain about 4 a stage (>= 60 in all), each stage >= 100 MHz at ss, 1.62 V, 0 C (R8).
-* Bias: IB takes 10 uA from the bench into an NMOS diode; the tails mirror it x7.5, x3, x1.5
-* (75, 30, 15 uA: the column's power at tt is about 250 uW with IB and the latch).
+* Aim: gain >= 60 in all; the preamp's output must cross zero well before the strobe 9 ns after a
+* +-0.5 LSB step (comparator bench, resolve runs), on the drawn column extracted, where A1P/A1N
+* carry their wiring and the latch decides later than on the schematic.  Stage 1's loads are as
+* long as that leaves room for (design note on the column, items 21 and 22).
+* Bias: IB takes 10 uA from the bench into an NMOS diode; the tails mirror it x7.5, x4, x2
+* (75, 40, 20 uA: about 15 uA more than the 75/30/15 of the earlier sizing, for the speed that
+* stage 1's larger loads take).
+* Offset (column, ss): the split by device and the 30-sample figures are in the design note on
+* the column, items 21 and 22.
 * Junction areas: ad=as=W*0.29, pd=ps=2*(W+0.29) on every device.
 .subckt preamp VDD VSS IB INP INN OUTP OUTN
 
 * --- bias: 10 uA diode (W/L = 8 so that the tails keep Vdsat near 0.1 V at ss) ---
-* Measured (schematic, ngspice AC of the preamp alone with 8 fF a side of latch load, ss, 1.62 V,
-* 0 C): stage gains 4.0, 3.7, 4.5 (36.3 dB, 65 in all), stage bandwidths 125, 145, 155 MHz.
 xmb  IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * --- stage 1: 75 uA.  Input pair lvt: at ss, 0 C a standard pair at VCM = 0.8 V leaves its tail
 * only 93 mV (R6); the lvt pair leaves about 0.21 V.  W*L = 30 um2: sigma(dVt) = 5.456 mV*sqrt(2)/sqrt(30)
-* = 1.41 mV (budget 1.8).  Loads W*L = 36 and 18 um2: about 1.6 mV referred to the input.
+* = 1.41 mV, 1.70 mV at the column's input through the gates' capacitive divider (split by device,
+* schematic, ss).  A wider pair cut its own share but slowed stage 1 and raised every later share
+* through that divider (120/0.5: 1.37 mV, but the preamp crossed zero 0.2 ns before the strobe).
+* Loads: lvt pfet (its match is 10.89 mV um, against 5.856 for the standard pfet; standard loads
+* with an lvt stage-2 pair did not resolve on the drawn column).  90/0.9 and 45/0.9: the same W/L
+* as the 60/0.6 of the first sizing at 2.25x its area, so that their share of the offset falls by
+* about 1.5 (1.60 mV at the input before).  Longer loads (80/1.6, 120/1.2) cut it further on the
+* schematic but load A1P/A1N so that the drawn column's first decision after a +-0.5 LSB step went
+* wrong at ss (item 22); 100/1.0 still resolved, 90/0.9 keeps that margin.
 xt1  T1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xa1  A1N INP T1 VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xa2  A1P INN T1 VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xd11 A1N A1N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.6 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xd12 A1P A1P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.6 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xc11 A1N A1P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.6 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xc12 A1P A1N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.6 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xd11 A1N A1N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xd12 A1P A1P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xc11 A1N A1P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=45 l=0.9 ad=13.05 as=13.05 pd=90.58 ps=90.58
+xc12 A1P A1N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=45 l=0.9 ad=13.05 as=13.05 pd=90.58 ps=90.58
 * A1P rises when INP > INN.
 
-* --- stage 2: 30 uA.  Standard pair (its inputs sit near 1 V): W*L = 6 um2; referred to the
-* preamp input through stage 1's gain of 4 its pair and loads add about 0.7 mV.
-xt2  T2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* --- stage 2: 40 uA (30 before: stage 2 gains the speed that stage 1's loads cost).  Standard
+* pair (its inputs sit near 1 V), W*L = 8 um2, referred to the input through stage 1's gain of about 4.
+* Loads W/L 40 at L = 0.7 (was 0.5): twice the area, their share about 1/sqrt(2) of the earlier
+* (stage 2 in all 0.96 mV before, 0.75 mV with these loads on the 120/1.2 stage-1 loads, item 21).
+xt2  T2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xb1  A2N A1P T2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xb2  A2P A1N T2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xd21 A2N A2N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xd22 A2P A2P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xc21 A2N A2P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xc22 A2P A2N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xd21 A2N A2N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=0.7 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xd22 A2P A2P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=0.7 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xc21 A2N A2P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=0.7 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xc22 A2P A2N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=0.7 ad=4.06 as=4.06 pd=28.58 ps=28.58
 * A2P rises when INP > INN.
 
-* --- stage 3: 15 uA, drives the latch only; referred offset is divided by 16 ---
-xt3  T3 IB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* --- stage 3: 20 uA (15 before, for speed), drives the latch only: about 0.4 mV at the input ---
+xt3  T3 IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xe1  OUTN A2P T3 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xe2  OUTP A2N T3 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xd31 OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -130,7 +130,8 @@ def sub(tmp_path, name):
 
 # Listed miss: cp_ff is read from the held top plate's move per volt of input against its move per
 # volt of ramp, so it holds the input-dependent charge that S1's halves leave on the plate (its PMOS
-# half is 15/0.6); an added 10 fF changes that share too and read +11.1 fF (schematic column, tt).
+# half was 15/0.6 then); an added 10 fF changes that share too and read +11.1 fF (schematic column, tt;
+# with the 12/0.55 half the case still fails, figure not printed by the test).
 @pytest.mark.xfail(strict=False, reason="cp_ff holds the switches' input-dependent charge: an added "
                    "10 fF read +11.1 fF (listed miss)")
 def test_switch_cp_sees_an_added_capacitor(tmp_path):

@@ -102,6 +102,83 @@ run that made it; all are schematic.
     the drawn driver takes one more track, docs/notes/column.md item 18): the lines' drift from
     1.62 to 1.98 V at ff, 0 C from -0.481 % to -0.183 % (drift_lines, schematic).
 
+12. **Where the benches' CPU goes (review R13, CI time).** Each channel run and the ramp sweep are
+    one analysis each; ngspice's `rusage all` on scratch copies of the decks that `signoff sim`
+    wrote (one ngspice at a time on the shared machine, so CPU times vary by up to a third between
+    equal runs; iteration counts do not). A gain point (`signoff sim signoff/skydualramp.toml gain
+    --corner tt --at vdd=1.62 --at temp=0 -j 1`, extracted column): the trim 362 s, the held
+    conversions 244 s. The trim deck in its +-32-code windows runs 86 clocks (codes 16 to 56 and 937
+    to 975, 3 clocks each for the sample): at ss 47,394 Newton iterations over 12,173 time points
+    (2,844 rejected), 396 s; at ff 48,709 over 12,543, 371 s; the netlist's reading about 6 s of
+    each, the device load about three quarters of the transient (tt, item 13's run: 157 of 213 s).
+    The ramp bench at tt (`signoff sim signoff/skydualramp.toml ramp --corner tt --samples 0 -j 1`):
+    the operating point 7 s, the sweep 347 s; of the sweep (the same deck with `rusage all`, 345 s)
+    the netlist's reading without HSPICE compatibility 41 s (expansion 30.7 s, parsing 10.4 s) and
+    the DC analysis 313.5 s, 67,166 iterations over 2943 points (about 23 a point). At ss (1.62 V,
+    0 C) the sweep took 406 s under signoff.
+13. **The trim's windows narrowed to +-12 codes (measured, not taken).** The trim's two conversions
+    in +-12-code windows about the ideal codes 51 and 973 (the other conversions' windows), with a
+    second run in review R3's +-32-code windows after a window-edge reading, cost 46 clocks in place
+    of 86: the trim deck took 218 s against 362 s at tt (both at 1.8 V, 27 C; +-12: 28,553
+    iterations over 7,263 points), 219 s against 396 s at ss, 229 s against 371 s at ff (tt +-32:
+    the gain point above; tt +-12: a scratch copy of its trim deck with another sequence.hex; ss and
+    ff +-12: a scratch benches/convert.py in `signoff sim signoff/skydualramp.toml gain --corner ss
+    --at vdd=1.62 --at temp=0 -j 1`, and ff at 1.98 V, 85 C; ss and ff +-32: scratch copies of those
+    trim decks with review R3's sequence; extracted column). About 36 of the 359 CPU-minutes in 15
+    trims. The readings moved with the window's start: at tt both read 52 and 971 (code 30); at ss
+    +-12 read 52 and 972 (span 920, code 31) against 52 and 971 (919, code 30); at ff 53 and 968
+    (915, code 26) against 53 and 970 (917, code 28). A trim code one or two away moves every gain
+    and conversion figure by 0.125 % of gain a code (the gain point above, tt at 1.62 V and 0 C,
+    read -0.3206 % with code 30 against +-0.4 %: 0.079 % of margin; ss at 1.62 V, 0 C read -0.1349 %
+    with the +-12 run's code 31, code 30 not run), so it is not taken: benches/convert.py keeps
+    +-32-code trim windows. The +0.45 V conversion started 15 codes before its crossing read up to 2
+    codes from one started 35 codes before it (ff, 1.8 V, 27 C), where review R2 has the ramp-start
+    jump settled to 0.25 LSB before the first counted code: not analysed yet; it bears on every
+    +-12-code window of the gain and convert benches, and the full-length check (make full-length)
+    ran at +0.1 V only. Not built: windows placed from a DC run of the generator at the window ends
+    (a predicted crossing). The generator's operating point alone takes 7 to 8 s (the ramp bench's
+    op run), the prediction leaves out the column's attenuation and offset (so its window could not
+    be much narrower than +-12), and a window placed anywhere but review R3's moves the reading as
+    above.
+14. **The ramp bench's sweep in one step a code (taken).** The static sweep's schedule moved each
+    input that changes from code k-1 to k in its own step and rested a step before each read (2943
+    points; docs/notes/ramp.md item 16). Now every changing input moves in one step, which is the
+    read: 1027 points (benches/ramp_decks.py, benches/ramp.sp). Scratch copies of the bench's run
+    folder with each deck and `rusage all`, one core each, schematic generator:
+
+| run | deck | points | iterations | sweep CPU | dnl_lsb | swing_mismatch_pct | swing_p_mv | headroom_mv |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2943 points | 2943 | 67,166 | 345 s | 0.000334812 | 0 | 505.819 | 268.037 |
+| tt | 1027 points | 1027 | 29,094 | 197 s | 0.000334671 | 0 | 505.819 | 268.037 |
+| ss | 2943 points | 2943 | 50,245 | 454 s | 0.000653602 | 0 | 505.183 | 195.663 |
+| ss | 1027 points | 1027 | 31,873 | 366 s | 0.000765649 | 0 | 505.183 | 195.663 |
+| tt sample 1 | 2943 points | 2943 | 58,539 | 351 s | 0.0986743 | 0.256904 | 505.319 | 266.422 |
+| tt sample 1 | 1027 points, under signoff | 1027 | not counted | 243 s | 0.0986743 | 0.256904 | 505.319 | 266.422 |
+| tt sample 2 | 2943 points | 2943 | 52,356 | 355 s | 0.0940976 | 0.0234309 | 504.431 | 270.71 |
+| tt sample 2 | 1027 points, under signoff | 1027 | not counted | 141 s | 0.0940976 | 0.0234309 | 504.431 | 270.711 |
+    (the 2943-point rows are the bench's own deck before the change: at tt and ss its figures equal
+    those of `signoff sim signoff/skydualramp.toml ramp --corner tt|ss --samples 0`, whose sweeps
+    took 347 and 406 s; the 1027-point deck under `signoff sim ... ramp --corner tt --samples 2`: tt
+    229 s with the figures of its row, samples 1 and 2 in the table, their own seeds' draws; their
+    2943-point rows ran in copies of those runs' folders, with their nodesets). The changes of the
+    DNL figure, 1.4e-7 LSB at tt and 1.1e-4 LSB at ss (dnl_p 0.000654 to 0.000766; dnl_n and the
+    difference within 4e-5), lie inside Newton's convergence tolerance on RP and RN (reltol 1e-4 of
+    about 0.5 V plus vntol 1 uV: about 0.1 LSB) and follow the point that Newton starts from; they
+    are 0.02 % of the 0.7 LSB row's margin; the swings, their mismatch and the headroom are equal to
+    every printed digit, and the samples' figures are too (sample 2's headroom within 0.001 mV).
+    Each of these sweeps fell back to gmin stepping twice (its first points), as before. The
+    2943-point schedule's rest steps and one-input-a-step moves were kept for Newton's sake
+    (docs/notes/ramp.md items 16, 19); with the nodesets (docs/notes/ramp.md item 19) the moves of
+    all inputs together converge in fewer iterations in all: -57 % of the iterations at tt, -37 % at
+    ss; about 45 CPU-minutes of the 111 of the ramp bench's 19 runs in CI (estimated from these
+    runs, 17 of the 19 at tt; not a CI run).
+15. **Levers left for the next attempt (not measured here).** A timestep limit in the ramp phase
+    (item 9: a 10 ns limit, -2.8 % points); the servo bench's 12 us start-up transient and its
+    64-point trim sweep (14 CPU-minutes in CI, not profiled here); the ramp bench's netlist reading
+    without HSPICE compatibility (41 to 53 s of each of 19 runs, about 14 CPU-minutes, against about
+    4 s in that mode, docs/notes/ramp.md item 19). With item 14 alone the benches are estimated at
+    about 314 CPU-minutes, still over the 200 of review R13 (signoff/pending, ci_time).
+
 ## Gain error over supply (row gain_error)
 
 With the trim held from 1.8 V and 27 C, the gain bench read at 1.62 V 0 C / 1.62 V 85 C / 1.98 V

@@ -21,12 +21,13 @@ Where a row of the project's own configuration gates the finding, its name is gi
 | R10 | the preamp's gate charge enters the transfer | S3 to S6 hold the gates at VCM while sampling; `convert` includes +-0.2 V and +-0.1 V among its eight inputs | eight inputs within 0.8 LSB at tt, 1.8 at ss, 1.6 at ff (convert bench, sign-off run); the model's INL against the transistors is not built | met at every corner; the model part open |
 | R11 | the gain budget left out its own quantized read | the gain bench locates each transition from the top-plate difference read before every strobe, a least-squares line over the window (benches/channel.py, crossing_code); its test reads a known gain of +0.3 % and -0.25 % to within 0.02 % (tests/test_channel.py) | gain error from +0.412 to -0.402 % over tt, ss and ff at the four supply and temperature points (gain bench, sign-off run) | test met; `gain_error` missed by 0.012 % (signoff/pending) |
 | R12 | no CI time budget | preset windows (+-12 codes, +-32 for the trim); `make times` prints each bench's CPU time at each corner after the sign-off (scripts/bench_times.py) | see R13 | answered by R13's figures; the 45-minute bar is R13's |
-| R13 | CI cost: 146 minutes on 8 cores (888 CPU-minutes), over CI's 120-minute limit | the ramp bench reads the code statically (a DC sweep of the whole generator, benches/ramp_static.py); every channel window ends 4 codes after its hit (8 for the gain bench), the logic moves the next input and raises fin, where the deck stops (tb/channel_seq.sv, benches/channel.py); `.option klu` in the channel decks; the convert bench in three ngspice runs side by side; the measurement tests beside the sign-off; no row, corner, sample or point dropped | 56 minutes in all, 376 CPU-minutes in 80 runs (ramp 102, gain 147, convert 82, comparator 19, servo 17, power 5, noise 3), the longest run 15.4 minutes of wall (convert at tt), `make times` in the clean-clone `.ci/run` of 4256c7d, schematic; the same figures measured with two extra simulations sharing the machine at low priority | open: attempt 1, 56 minutes (clean clone of 4256c7d); attempt 2, 63 minutes and 426 CPU-minutes in 80 runs, the longest 19.0 minutes, with the drawn column in the channel (clean clone of 94b692a: gain 151, ramp 118, convert 104, comparator 22, servo 18); the same circuits and benches again on a clean clone of c34112b: 55 minutes, 376 CPU-minutes in 80 runs (gain 132, convert 98, ramp 95, comparator 21, servo 19), the longest 17.6 minutes; attempt 3, the trim shared between the runs of a corner, measured on a scratch copy and not applied (docs/notes.md item 8); over the 45-minute bar (signoff/pending, ci_time) |
+| R13 | CI cost: 146 minutes on 8 cores (888 CPU-minutes), over CI's 120-minute limit | the ramp bench reads the code statically (a DC sweep of the whole generator, benches/ramp_static.py); every channel window ends 4 codes after its hit (8 for the gain bench), the logic moves the next input and raises fin, where the deck stops (tb/channel_seq.sv, benches/channel.py); `.option klu` in the channel decks; the convert bench in three ngspice runs side by side; the measurement tests beside the sign-off; no row, corner, sample or point dropped | 56 minutes in all, 376 CPU-minutes in 80 runs (ramp 102, gain 147, convert 82, comparator 19, servo 17, power 5, noise 3), the longest run 15.4 minutes of wall (convert at tt), `make times` in the clean-clone `.ci/run` of 4256c7d, schematic; the same figures measured with two extra simulations sharing the machine at low priority | open: attempt 1, 56 minutes (clean clone of 4256c7d); attempt 2, 63 minutes and 426 CPU-minutes in 80 runs, the longest 19.0 minutes, with the drawn column in the channel (clean clone of 94b692a: gain 151, ramp 118, convert 104, comparator 22, servo 18); the same circuits and benches again on a clean clone of c34112b: 55 minutes, 376 CPU-minutes in 80 runs (gain 132, convert 98, ramp 95, comparator 21, servo 19), the longest 17.6 minutes; attempt 3, the trim shared between the runs of a corner, measured on a scratch copy and not applied (docs/notes.md item 8); attempt 4, each bench's CPU measured by analysis, the ramp bench's sweep in 1027 points in place of 2943 (taken: 197 against 345 s at tt, 366 against 454 s at ss, DNL within 1.1e-4 LSB, `signoff sim` and scratch copies, schematic generator) and the trim in +-12-code windows (not taken: the trim code moved by 1 at ss and 2 at ff), docs/notes.md items 12 to 15, no CI run; over the 45-minute bar (signoff/pending, ci_time) |
 | R14 | `make demo` stopped at its 20-minute limit | the demo converts in one window ended 4 codes after its hit, KLU, and stops at fin; the README says how long it takes | code 615 for +0.1 V in 99 s at tt on one core (`make demo`, schematic, 28 clocks); about a minute of it is ngspice reading the netlist (docs/notes.md, 9) | met |
 | R15 | the ramp DNL figure was not trustworthy (a B-source decoder with no breakpoints: single codes 0.87 LSB off at tt, 3.09 in samples) | two methods: the static ramp bench in CI (benches/ramp_static.py, a DC sweep of the whole generator through all 1024 codes) and the transient at the converter's timing with PWL edges and breakpoints, read 25 ns after each 50 ns step (`make ramp-tran`, benches/ramp_tran.sp); both under the tests of benches/ramp_dnl.py | tt, nominal: static 0.00033 LSB, transient 0.0072 LSB, largest per-step difference 0.0071 LSB (`make ramp-tran`, schematic); at the strobes the unit gate moved 10 uV and the cascode gate 13 uV: no dynamic error; in the clean-clone `.ci/run` of 4256c7d, schematic: ramp_dnl 0.00065 LSB worst (ss), 0.165 over 16 samples, swing match 0.437 % worst sample | met; the static bench runs ngspice without signoff's HSPICE-compatibility line (signoff/pending, ramp_startup_file, tool:) |
 | R16 | gain falls about 1.7 % per volt; the column's share unmeasured | three drift benches split the shares (`make drift`, docs/crossings.md); the servo's output mirror mended (generator -0.06 to -0.08 % from 1.62 to 1.98 V); the lumped load opens with the measured column; S1/S2's NMOS halves turned off first (lines' drift at ff, 0 C -0.481 to -0.183 %, drift_lines, schematic) | with the schematic column and S1/S2 at 2 x 2.75/0.15 and 2 x 3/0.35, every gain point within +-0.2 % (docs/notes.md, gain error over supply, attempt 4); on the drawn column with S1/S2's PMOS halves at 15/0.6 (for the hold droop): ss 1.62 V 85 C -0.823 %, ss 1.98 V 0 C +0.406 %, ff 1.98 V 85 C +0.410 % (gain bench, extracted, one point at a time; all twelve points in the clean-clone run, README) | open: the PMOS half's input-following charge on the drawn column (signoff/pending, gain_error) |
 | R17 | input noise 0.42 mV against 0.45; the generator's part 0.38 mV | the buffers' cascode-gate bias branches bypassed (4 pF on VBPC and VBNC), larger Miller capacitors (docs/notes/buffer.md, 9), then the buffer's first stage three times larger (items 11 to 13; a wider array met the aim but was not adopted) | input noise 0.180 / 0.206 mV at tt (0 / 85 C), 0.194 / 0.215 at ss, under the 0.40 aim; the generator's part 0.119 / 0.131 mV against the preamp's 0.104 / 0.124 at tt, 0.111 / 0.127 against 0.136 / 0.147 at ss (noise bench, drawn column extracted, generator schematic, working tree of 94b692a) | total met; the balance met at ss, not at tt, three attempts recorded (signoff/pending, noise_balance) |
 | R18 | the buffer keeps 30 mV of headroom at ff | the buffer at the crossing ff, 1.62 V, 85 C (`make crossings`) | phase margin 64.2 deg, one-LSB settling 9.3 ns, loop gain 69.8 dB, headroom 32 mV there (buffer bench, docs/crossings.md, schematic, first-cut buffer); with the larger first stage 72.4 deg and 14.2 ns there (docs/crossings.md) | met: it settles |
 | R19 | project files spoke of people; the README's table came from another commit's run | reworded (benches/noise.sp, docs/notes/ramp.md, docs/notes/column.md, this table); the README's tables are the clean-clone `.ci/run` of 4256c7d, schematic and say so | no such word left (grep over the project) | fixed |
+| R20 | the sampled transfer bows at ss (small-signal gain about 3 % under the trim's chord, convert bench, drawn column) | the sampling bench splits the mechanisms (benches/sampling.sp, bench "sampling", no row; tests/test_sampling_bench.py); S1/S2's PMOS halves 12/0.55 in place of 15/0.6 (docs/notes/sampling.md) | before: crossing bow 0.60 / 0.17 / 0.55 LSB at ss / tt / ff (extracted), all of it in the sampled difference (PMOS channel charge), tracking memory under 0.002 %, compare phase under 0.01 LSB; after: 0.34 / 0.06 / 0.34 LSB (schematic; `signoff sim signoff/skydualramp.toml sampling --corner C --schematic`), 0.43 / 0.15 / 0.42 LSB (the extracted netlist with the PMOS sizes edited); R7 2.75 kohm and droop 0.082 LSB at ff 1.62 V (extracted netlist with the sizes edited) | open: the layout still draws 15/0.6; the convert and gain benches (the bar: gain within +-0.3 %, eight inputs within 2 LSB) not run after the change; the column's static bow (0.6 LSB at ss) is far under the convert bench's (about 4 LSB at -0.1 V) |
 | case 1 | TS from a falling-edge register gives 50 ns of sampling | TS = a rising-edge register (clock 0) OR a falling-edge one (clock 0 falling to clock 1 falling): high from 0 to 75 ns, glitch-free (rtl/adc_ctrl.sv); the convert bench samples each +-input right after its opposite's full sample | TS rose at 51.6 ns and fell at 127.3 ns for a clock 0 at 50 ns (logic-only d_cosim deck, scratch); eight inputs within 0.8 LSB at tt in that order (convert bench, tt) | fixed |
 | case 2 | trim range centred on a ratio that counts the preamp gates | a_nom from the top-plate capacitance without the gates (0.985), the ratio built from it; the trim code must lie in 8 to 56 | trim code 35 at tt (convert bench, tt) | fixed at tt |

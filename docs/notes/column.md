@@ -433,3 +433,105 @@ column (signoff/pending).
     benches/comparator.sp changed with it. Next: standard pfet for the stage-1 loads alone with the
     resolve checked at ss first; longer lvt loads (L 1.2 at the same W/L, about sqrt(2) less); then
     a larger first pair.
+21. **The comparator's offset: stage-1 loads longer, stage 2 wider loads and more current**
+    (row comparator_offset_sigma, review R22; item 20's cause). All figures here are schematic
+    (spice/*.sp), ss, 1.62 V, 0 C. The split by device is item 20's method on a scratch copy of the
+    comparator deck that `signoff sim signoff/skydualramp.toml comparator --corner ss --schematic
+    --samples 0` writes, the kit's mismatch off (the kit's mismatch in these four devices is
+    |Vt| alone, sigma = A/sqrt(W L)), one device's gate source at a time; one side of each matched
+    pair was run and doubled in quadrature (the base run of all devices gave equal and opposite
+    shares within the search's 9.8 uV step); the sampler was not run (0.07 mV in item 20). The
+    scratch decks carry the preamp's 2 fF wire estimates, which the signoff schematic column
+    (build/lvs/column.sp) drops: their nominal resolve differs by 2 ps. A figure not in item 20's
+    list, "crossing", is the time from the step's midpoint to the preamp's outputs crossing in the
+    two resolve runs: CLK's falling edge starts 8.5 ns after it (its midpoint at 9 ns), so it shows the resolve's margin where the
+    printed resolve (strobe plus latch) barely moves until the first decision goes wrong.
+
+    | variant (stage-1 loads diode/cross; other changes) | pair | s1 loads | stage 2 | stage 3 | latch | total, mV | crossing up/down, ns | resolve, ns | headroom, mV |
+    |---|---|---|---|---|---|---|---|---|---|
+    | before: 60/0.6, 30/0.6 | 1.68 | 1.60 | 0.96 | 0.40 | 0.09 | 2.54 | 5.17 / 5.09 | 9.89 | 118.3 |
+    | c1: 120/1.2, 60/1.2 (same W/L) | 1.69 | 0.81 | 0.93 | 0.38 | 0.10 | 2.13 | 6.95 / 6.84 | 9.91 | 117.9 |
+    | c2p: 60/1.2, 30/1.2; pair 120/0.5 | 1.41 | 1.06 | 0.87 | 0.36 | 0.10 | 2.00 | 7.74 / 7.62 | 9.93 | 94.7 |
+    | c1p: c1; pair 120/0.5 | 1.37 | 0.89 | 1.00 | 0.42 | 0.09 | 1.96 | 8.23 / 8.36 | 9.96 | 135.6 |
+    | c1s: c1; stage-2 loads 40/1.0, 20/1.0 | not run | | | | | | 8.56 / 8.44 | 9.96 | 117.9 |
+    | c1ps: c1p; stage-2 loads 40/1.0, 20/1.0 | not run | | | | | | 9.76 / 9.76 | failed | 135.3 |
+    | vA: c1; stage-2 loads 28/0.7, 14/0.7 | 1.69 | 0.81 | 0.75 | 0.37 | 0.10 | 2.05 | 7.50 / 7.39 | 9.92 | 117.9 |
+    | vB: 90/1.2, 45/1.2; stage-2 loads 28/0.7, 14/0.7 | 1.70 | 0.89 | 0.71 | 0.36 | 0.09 | 2.08 | 7.17 / 7.07 | 9.91 | 117.7 |
+    | vC: 80/1.6, 40/1.6 (W/L 50) | 1.70 | 0.74 | 0.79 | 0.32 | 0.09 | 2.04 | 7.44 / 7.33 | 9.92 | 91.2 |
+    | vD: c1; stage-1 tail 40/0.5 (100 uA) | not run | | | | | | 6.54 / 6.44 | 9.91 | 106.6 |
+    | vG: vC; stage-2 loads 28/0.7, 14/0.7 | not run | | | | | | 8.02 / 7.90 | 9.93 | 91.0 |
+    | vH: vG; pair 80/0.5 | not run | | | | | | 8.57 / 8.44 | 9.95 | 90.7 |
+    | vF: vH; stage-1 tail 36/0.5 (90 uA) | not run | | | | | | 8.32 / 8.19 | 9.94 | 78.8 |
+    | vL: vC; tails 16/0.5 and 8/0.5 (40, 20 uA) | not run | | | | | | 6.88 / 6.99 | 9.93 | 79.1 |
+    | **vK, applied**: vG; tails 16/0.5 and 8/0.5 | 1.70 | 0.74 | 0.63 | 0.32 | 0.09 | **1.98** | 7.47 / 7.36 | 9.94 | 78.9 |
+
+    c1ps failed: the preamp crossed 0.8 ns after the strobe, the first decision after the step was
+    wrong and COMP had not crossed when the run ended (the bench prints no resolve: a failure). The
+    cost of each lever is speed, not headroom: the stage-1 loads' gate area loads A1P/A1N, and a
+    wider first pair adds to those nodes and to the gates' capacitive divider, which raises every
+    later stage's share (c1 to c1p: stage 2 from 0.93 to 1.00 mV), so the pair's own gain (1.69 to
+    1.37 mV) came at 1.3 ns of the margin. A lower gm/Id in the stage-1 loads (vC: W/L 50 at L 1.6)
+    beat the same-W/L load (c1) at about the same crossing: the loads' gm falls (332 against
+    382 uS at 26.5 uA), stage 1's gain rises to 4.9 and every later share falls with it; A1P/A1N
+    sit 88 mV lower, which leaves stage 2's tail 79 mV (the smallest headroom, against 118 mV in
+    stage 1's tail before). More current in stages 2 and 3 (vL) buys back 0.5 ns, which the wider
+    stage-2 loads then use (vK). Applied: vK (spice/preamp.sp): stage-1 loads 80/1.6 and 40/1.6,
+    stage-2 loads 28/0.7 and 14/0.7, tails 16/0.5 and 8/0.5 (stages 2 and 3 at 40 and 20 uA).
+    Runs for vK: the split above (25 offset searches); `signoff sim signoff/skydualramp.toml
+    comparator --corner ss --schematic --samples 0 -j 1` (after `make logic layout`, which writes
+    the schematic column signoff reads): offset 0.0049 mV, resolve 9.937 ns, headroom 78.917 mV;
+    an op and AC of the preamp alone (scratch deck, balanced about its offset): stage-1 gain 4.9,
+    38.1 dB in all, stage 1 at 38 MHz, supply current 151.1 uA against 136.5 uA before (ss, with
+    its 10 uA bias); `signoff sim signoff/skydualramp.toml comparator --corner ss --schematic -j 2`
+    (30 samples, 11.0 CPU-min): offset sigma 1.649 mV (2.7 at most; the split's 1.98 lies 1.3
+    standard errors above it), resolve 9.918 to 9.967 ns over the 30 samples, headroom 63.6 to
+    97.0 mV over the samples (78.9 in the nominal run, which the row reads); `signoff sim
+    signoff/skydualramp.toml power --corner tt --schematic -j 1` (5.1 CPU-min): column_power
+    276.76 uW (300 at most; 231.75 in the README's run of c34112b, not run again here), more than
+    the 26 uW that the preamp's 15 uA alone accounts for at 1.8 V; the rest was not traced. Not tried: the standard pfet for the stage-1
+    loads alone, and a stage-1 cascode. The drawn column has not been redrawn, so no extracted
+    figure exists for vK: item 20's extracted total was 7 % above this schematic split's method
+    for the earlier sizing, which would put vK near 2.1 mV.
+
+22. **Item 21's sizing did not resolve on the drawn column** (rows comparator_resolve and
+    column_resolve). With vK drawn (layout/column.py: the stage-1 loads in eight rows of three
+    fingers), the nominal comparator run on the extracted column at ss (`signoff sim
+    signoff/skydualramp.toml comparator --corner ss --samples 0 -j 1`) located the offset
+    (-1.069 mV) but printed no resolve: in both resolve runs COMP never left the side it held
+    before the step. A scratch copy of that run's deck with probes showed the preamp's outputs
+    crossing 6.0 ns after the step but only 12 mV apart at the strobe (9 ns), and the latch
+    deciding the old way (B fell with PO above PN): the slower stage 1 leaves the latch less than
+    its own memory of the four earlier decisions. The schematic's 1 ns of margin (item 21's
+    "crossing") is not enough once A1P/A1N carry their extracted wiring (78 fF a side with these
+    loads, scripts/pair_caps.py). Each variant below was drawn and extracted on a scratch copy and
+    run the same way (ss, nominal, extracted; stages 2 and 3 at 40 and 20 uA in all):
+
+    | stage-1 loads | stage-2 loads | resolve_ns | headroom_mv |
+    |---|---|---|---|
+    | 80/1.6, 40/1.6 (vK) | 28/0.7, 14/0.7 | no figure: wrong first decision | 78.9 |
+    | 80/1.6, 40/1.6 (vL) | 20/0.5, 10/0.5 | no figure: wrong first decision | |
+    | 120/1.2, 60/1.2 (c1) | 20/0.5, 10/0.5 | no figure: wrong first decision | |
+    | 60/0.6, 30/0.6 standard pfet, stage-2 pair lvt | 28/0.7, 14/0.7 | no figure: wrong first decision | |
+    | 100/1.0, 50/1.0 | 20/0.5, 10/0.5 | 11.303 | 117.98 |
+    | 90/0.9, 45/0.9 | 20/0.5, 10/0.5 | 11.259 | 118.02 |
+    | 90/0.9, 45/0.9 (applied) | 28/0.7, 14/0.7 | 11.309 | 118.02 |
+    | 60/0.6, 30/0.6 (the earlier loads) | 20/0.5, 10/0.5 | 11.197 | 118.3 |
+
+    Applied: stage-1 loads 90/0.9 and 45/0.9 (the first sizing's W/L at 2.25 times its area),
+    stage-2 loads 28/0.7 and 14/0.7, tails at 75, 40 and 20 uA. The split by device was not run
+    again for this sizing; from item 21's shares (the loads' share falling as 1/sqrt(area): 1.60
+    mV at 36 um2 to about 1.07 at 81 um2; stage 2 0.75) it is about 2.17 mV on the schematic,
+    and about 2.3 on the drawn column if item 20's 7 % holds, over review R22's 2.2 mV. The row
+    itself (30 samples) is read in the sign-off run that the README's table comes from. What is
+    left: the first pair's 1.7 mV, whose larger sizes cost the same speed (item 21, c1p), and the
+    latch's memory of its earlier decisions, which sets how much signal the strobe needs.
+
+23. **RST did not force COMP low** (review R25). The hold buffer's output was COMP = NOT(QB) with
+    QB = NOR(SA, Q), and RST acted only on Q: with RST high Q = 0, so QB = NOT(SA) and COMP
+    followed the StrongARM core (COMP = SA) whenever the latch was clocked; whether COMP stayed
+    high when RST fell was a race. Fix (spice/latch.sp): the output stage is COMP = NOR(QB, RST)
+    (two series PMOS of 3/0.15, two parallel NMOS of 1/0.15), drawn in the latch's rows
+    (layout/column.py). Test: tests/test_latch_reset.py runs spice/latch.sp alone at tt with
+    +-20 mV decisions under RST and after it: COMP stays below 0.1 V while RST is high, then
+    follows each decision; the same deck with the earlier output (RST's devices tied off) sees
+    COMP rise to the supply under RST, so the test can tell the two apart.

@@ -175,7 +175,9 @@ corner for Newton in the array too.
     1e-10, rshunt 1e9, Sparse in place of KLU (identical iteration counts: the Newton path, not
     the solver); noopiter and gminsteps (each fallback still about 900 iterations); the servo
     replaced by a current source at its own output (the same fallbacks); a pseudo-transient with
-    0.5 to 2 us per code (over 6 minutes for 128 codes).
+    0.5 to 2 us per code (over 6 minutes for 128 codes). Later replaced, with the nodesets of item
+    19, by one step a code with every changing input moving together (1027 steps; docs/notes.md
+    item 14).
 17. **The buffers make the sweep's Newton fail (item 6 again).** With the buffers' bias currents
     at 0 the first 400 steps fell back 3 times (the first points) against 12, in half the
     iterations. Fix: the bench sweeps with the buffers unbiased (their PMOS input gates load RP,
