@@ -371,7 +371,7 @@ def p2_rows(c, y):
     # stage 2 loads: 28/0.7 and 14/0.7 (fingers of 7 um)
     for i in range(2):
         y = load_row(c, y, 0.7, 7, "A2N", "A2P", "xd21 xd22 xc21 xc22") + 0.3
-    # stage 1 loads: 90/0.9 and 45/0.9 (fingers of 11.25 um), three fingers a row: a row on (a, b) holds a's diode, b's diode and
+    # stage 1 loads: 75/0.75 and 37.5/0.75 (fingers of 9.375 um), three fingers a row: a row on (a, b) holds a's diode, b's diode and
     # the cross device that drains into b (gate a), sharing VDD; eight rows hold 8 diode fingers a
     # side and 4 cross fingers a side.  Net a is contacted on the lower bar and b on the upper: A1N
     # is a in rows 0, 3, 4, 7 and b in the others, and the odd rows are drawn mirror images in x, so
@@ -381,7 +381,7 @@ def p2_rows(c, y):
         items = [a, "LL", "VDD", "UR", b, "LL", "VDD"]
         if i % 2:
             items = items[::-1]
-        y = c.row(y, "p", 0.9, [(11.25, items)], {"LL": a, "UR": b}, lvt=True, track=TRACK,
+        y = c.row(y, "p", 0.75, [(9.375, items)], {"LL": a, "UR": b}, lvt=True, track=TRACK,
                   name="xd11 xd12 xc11 xc12") + (0.3 if i < 7 else 0)
     return y
 

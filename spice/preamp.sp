@@ -23,18 +23,18 @@ xmb  IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=
 * schematic, ss).  A wider pair cut its own share but slowed stage 1 and raised every later share
 * through that divider (120/0.5: 1.37 mV, but the preamp crossed zero 0.2 ns before the strobe).
 * Loads: lvt pfet (its match is 10.89 mV um, against 5.856 for the standard pfet; standard loads
-* with an lvt stage-2 pair did not resolve on the drawn column).  90/0.9 and 45/0.9: the same W/L
-* as the 60/0.6 of the first sizing at 2.25x its area, so that their share of the offset falls by
-* about 1.5 (1.60 mV at the input before).  Longer loads (80/1.6, 120/1.2) cut it further on the
-* schematic but load A1P/A1N so that the drawn column's first decision after a +-0.5 LSB step went
-* wrong at ss (item 22); 100/1.0 still resolved, 90/0.9 keeps that margin.
+* with an lvt stage-2 pair did not resolve on the drawn column).  75/0.75 and 37.5/0.75: the same
+* W/L as the 60/0.6 of the first sizing at 1.56x its area, so that their share of the offset falls
+* by about 1.25 (1.60 mV at the input before).  Longer loads (80/1.6, 120/1.2) cut it further on
+* the schematic but load A1P/A1N so that the drawn column's first decision after a +-0.5 LSB step
+* went wrong at ss, and with 90/0.9 one sample of 30 did (item 22).
 xt1  T1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xa1  A1N INP T1 VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xa2  A1P INN T1 VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xd11 A1N A1N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xd12 A1P A1P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xc11 A1N A1P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=45 l=0.9 ad=13.05 as=13.05 pd=90.58 ps=90.58
-xc12 A1P A1N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=45 l=0.9 ad=13.05 as=13.05 pd=90.58 ps=90.58
+xd11 A1N A1N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=75 l=0.75 ad=21.75 as=21.75 pd=150.58 ps=150.58
+xd12 A1P A1P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=75 l=0.75 ad=21.75 as=21.75 pd=150.58 ps=150.58
+xc11 A1N A1P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=37.5 l=0.75 ad=10.875 as=10.875 pd=75.58 ps=75.58
+xc12 A1P A1N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=37.5 l=0.75 ad=10.875 as=10.875 pd=75.58 ps=75.58
 * A1P rises when INP > INN.
 
 * --- stage 2: 40 uA (30 before: stage 2 gains the speed that stage 1's loads cost).  Standard

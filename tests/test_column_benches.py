@@ -61,17 +61,14 @@ def comparator_with_ramp_shift(tmp_path, d):
         ("brn rns 0 v = {vmid} - v(xr)/(2*{anom})", f"brn rns 0 v = {{vmid}} - (v(xr) - {d}*{step})/(2*{{anom}})")])
 
 
-# Listed misses (they may pass: the circuit sits at their edge). Since S1/S2's NMOS halves open first
-# and their PMOS halves last (spice/sampler.sp), the PMOS channel charge follows each input, and a
-# sampled input moves the trip about 3 % more than a_nom = 0.985 predicts at tt (+2 mV read 2.056,
-# -3 mV read -3.081; schematic column): the trim takes that gain up in the converter, but these two
-# cases assumed a within 1 % of a_nom. The ramp-side cases below hold the search code to a known
-# answer that no sampling effect moves.
-SAMPLING_GAIN = ("a sampled input moves the trip about 3 % more than a_nom predicts since S1/S2's "
-                 "PMOS halves open last (listed miss)")
+# A sampled input moves the trip by itself within 0.08 mV (a = Cs/(Cs + Cp) within about 1 % of
+# a_nom = 0.985). With S1/S2's PMOS halves at 15/0.6 these two cases were listed misses (+2 mV read
+# 2.056, -3 mV read -3.081 at tt, schematic: the PMOS half's channel charge followed each input);
+# with the halves at 12/0.55 both passed (`python3 -m pytest tests`, schematic column), so they
+# are plain tests again. The ramp-side cases below hold the search code to a known answer that no
+# sampling effect moves.
 
 
-@pytest.mark.xfail(strict=False, reason=SAMPLING_GAIN)
 def test_offset_follows_a_positive_input(tmp_path):
     # a sampled +2 mV moves the trip by +2 mV (the code = 512 + (Vin + offset)/LSB); the column's own
     # offset at tt is a few tens of uV, and a = Cs/(Cs + Cp) differs from a_nom by under 1 %
@@ -80,7 +77,6 @@ def test_offset_follows_a_positive_input(tmp_path):
     check_resolve(figures, log)
 
 
-@pytest.mark.xfail(strict=False, reason=SAMPLING_GAIN)
 def test_offset_follows_a_negative_input(tmp_path):
     figures, log = comparator_with_input(tmp_path, -3.0e-3)
     assert figures["offset_mv"] == pytest.approx(-3.0, abs=0.08)

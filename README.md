@@ -97,10 +97,11 @@ Two commands do it all:
 
 `make demo VIN=0.123` converts a chosen differential input (volts); outside +-0.5 V it says so and
 the code saturates; a value that is not a number is refused. A demo conversion takes about 3
-minutes on one core (2 minutes 41 s for +0.1 V at tt, code 615, on an 8-core machine shared with
-other simulations, the drawn column's extraction included: a `signoff sim` run on the drawn column
-before its last S1/S2 change, not run again on 94b692a; about 10 s more to build the logic the
-first time): a transistor-level channel of about 2000 devices in ngspice, 28 clocks of 50 ns.
+minutes on one core (2 minutes 14 s for +0.1 V at tt, code 612 at the untrimmed code 32, on an
+8-core machine shared with other simulations, the drawn column's extraction included: `make demo`
+on the column of this commit; about 10 s more to build the logic the first time): a
+transistor-level channel of about 2000 devices in ngspice, 29 clocks of 50 ns (three of tracking,
+TS high for 125 ns from clock 0 rising to clock 2 falling, then the ramp's window).
 
 The project needs, on the machine: `signoff` (the sign-off command; only a last line of SIGNOFF
 PASS is signed off), ngspice 45 with its d_cosim and vlnggen, Verilator, Icarus Verilog, KLayout

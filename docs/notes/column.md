@@ -503,7 +503,7 @@ column (signoff/pending).
     deciding the old way (B fell with PO above PN): the slower stage 1 leaves the latch less than
     its own memory of the four earlier decisions. The schematic's 1 ns of margin (item 21's
     "crossing") is not enough once A1P/A1N carry their extracted wiring (78 fF a side with these
-    loads, scripts/pair_caps.py). Each variant below was drawn and extracted on a scratch copy and
+    loads against 70 fF with the loads applied below, scripts/pair_caps.py). Each variant below was drawn and extracted on a scratch copy and
     run the same way (ss, nominal, extracted; stages 2 and 3 at 40 and 20 uA in all):
 
     | stage-1 loads | stage-2 loads | resolve_ns | headroom_mv |
@@ -514,17 +514,28 @@ column (signoff/pending).
     | 60/0.6, 30/0.6 standard pfet, stage-2 pair lvt | 28/0.7, 14/0.7 | no figure: wrong first decision | |
     | 100/1.0, 50/1.0 | 20/0.5, 10/0.5 | 11.303 | 117.98 |
     | 90/0.9, 45/0.9 | 20/0.5, 10/0.5 | 11.259 | 118.02 |
-    | 90/0.9, 45/0.9 (applied) | 28/0.7, 14/0.7 | 11.309 | 118.02 |
+    | 90/0.9, 45/0.9 | 28/0.7, 14/0.7 | 11.309 | 118.02 |
     | 60/0.6, 30/0.6 (the earlier loads) | 20/0.5, 10/0.5 | 11.197 | 118.3 |
 
-    Applied: stage-1 loads 90/0.9 and 45/0.9 (the first sizing's W/L at 2.25 times its area),
-    stage-2 loads 28/0.7 and 14/0.7, tails at 75, 40 and 20 uA. The split by device was not run
-    again for this sizing; from item 21's shares (the loads' share falling as 1/sqrt(area): 1.60
-    mV at 36 um2 to about 1.07 at 81 um2; stage 2 0.75) it is about 2.17 mV on the schematic,
-    and about 2.3 on the drawn column if item 20's 7 % holds, over review R22's 2.2 mV. The row
-    itself (30 samples) is read in the sign-off run that the README's table comes from. What is
-    left: the first pair's 1.7 mV, whose larger sizes cost the same speed (item 21, c1p), and the
-    latch's memory of its earlier decisions, which sets how much signal the strobe needs.
+    Then the whole row, 30 fixed-seed samples (`signoff sim signoff/skydualramp.toml comparator
+    --corner ss -j 3`, extracted, each sizing drawn):
+
+    | stage-1 loads (stage-2 loads 28/0.7, 14/0.7) | offset sigma, mV | resolve, ns |
+    |---|---|---|
+    | 90/0.9, 45/0.9 | no figure: sample 9 (offset +0.97 mV) decided wrong after the rising step | no figure |
+    | 75/0.75, 37.5/0.75 (applied) | 2.652 | 11.184 to 11.374 |
+    | 60/0.6, 30/0.6 | 2.610 | 11.118 to 11.373 |
+
+    Applied: stage-1 loads 75/0.75 and 37.5/0.75 (the first sizing's W/L at 1.56 times its area),
+    stage-2 loads 28/0.7 and 14/0.7, tails at 75, 40 and 20 uA. The two 30-sample figures differ
+    by less than their standard error (about 13 %), so the runs do not rank the two sizings; by
+    item 21's shares (the loads' share falling as 1/sqrt(area): 1.60 mV at 36 um2, about 1.28 at
+    56 um2; stage 2 about 0.75) the split by device is about 2.3 mV on the schematic, over review
+    R22's 2.2 mV; it was not run for this sizing. Review R22 stays open (signoff/pending). What
+    bounds it: the first pair's 1.7 mV, whose larger sizes cost the same speed (item 21, c1p), and
+    the latch's memory of its earlier decisions, which sets how much signal the strobe needs; a
+    latch that forgets (its internal nodes reset alike whatever it decided) would give the
+    preamp's speed back to the offset. Not tried here.
 
 23. **RST did not force COMP low** (review R25). The hold buffer's output was COMP = NOT(QB) with
     QB = NOR(SA, Q), and RST acted only on Q: with RST high Q = 0, so QB = NOT(SA) and COMP
@@ -535,3 +546,46 @@ column (signoff/pending).
     +-20 mV decisions under RST and after it: COMP stays below 0.1 V while RST is high, then
     follows each decision; the same deck with the earlier output (RST's devices tied off) sees
     COMP rise to the supply under RST, so the test can tell the two apart.
+
+24. **GP/GN and A1P/A1N were not drawn alike** (layout). In the drawn column of c140ce3, GP had
+    33.2 fF to VSS and 1.2 fF to VDD, GN 20.7 and 15.8 fF; to the stage-1 tail 4.5 and 7.4 fF;
+    A1P and A1N differed by 2.9 fF in all. Causes: GP's track (1) ran between two VSS tracks and
+    GN's (15) between a VSS shield and the VDD track 16; the stage-1 pair contacted GN always on
+    the lower poly bar and GP always on the upper; the stage-1 loads' rows all put A1N on the
+    lower bars; and each line's track ran from its own lowest to its own highest via. Fix
+    (layout/column.py): in N1, P1 and N3, where GP and GN run, the outer tracks 0 and 16 carry the
+    same supply (VSS in N1 and N3, VDD in P1), and VDD reaches P1 from P2 on two met4 lines at the
+    cell's edges; the pair's rows alternate which gate is contacted below; the load rows alternate
+    mirror images; each pair's two tracks (GP/GN, A1P/A1N, TOPP/TOPN) run over the same length.
+    The extracted capacitances (`signoff run signoff/column.toml --only drawn`, then
+    `python3 scripts/pair_caps.py build/signoff/column/netlists/column.spice`, the column as
+    drawn now, with the preamp as applied in item 22), neighbours of 0.3 fF or more:
+
+    | GP to | fF | GN to | fF |
+    |---|---|---|---|
+    | VSS | 29.51 | VSS | 29.30 |
+    | VDD | 6.50 | VDD | 6.61 |
+    | stage-1 tail T1 | 4.34 | T1 | 5.09 |
+    | A1P (its own drain) | 2.10 | A1N | 1.87 |
+    | A1N | 0.78 | A1P | 0.48 |
+    | GN | 0.65 | GP | 0.65 |
+    | S34 | 0.50 | S34 | 0.24 |
+    | TS | 0.39 | TS | 0.08 |
+    | total | 46.09 | total | 46.11 |
+
+    | A1P to | fF | A1N to | fF |
+    |---|---|---|---|
+    | VDD | 23.92 | VDD | 22.87 |
+    | A2P | 15.98 | A2N | 15.23 |
+    | A1N | 9.73 | A1P | 9.73 |
+    | VSS | 8.87 | VSS | 8.96 |
+    | T1 | 5.09 | T1 | 5.33 |
+    | GP | 2.10 | GN | 1.87 |
+    | T2 | 1.42 | T2 | 1.20 |
+    | IB | 0.47 | IB | 1.89 |
+    | total | 70.39 | total | 69.67 |
+
+    The totals now agree to 0.02 fF (GP/GN) and 0.7 fF (A1P/A1N, on 70 fF: the stage-1 loads'
+    eight rows made both larger than the 47.7 / 50.6 fF measured the same way before). What is
+    left unequal: the pair's tail coupling (0.75 fF), the sampler driver's lines near the top of
+    GP's track (S34, TS, under 0.3 fF each) and IB's bars near A1N.
