@@ -2,14 +2,11 @@
 decides, and COMP must follow the decisions once RST is low.  spice/latch.sp alone in ngspice at tt,
 1.8 V, 27 C: CK is a 50 ns clock (high = compare), the inputs differ by +-20 mV about 0.98 V.
 Each deck takes a few seconds."""
-import os
-import re
-import subprocess
 from pathlib import Path
 
+from test_column_benches import LIB, run_ngspice
+
 ROOT = Path(__file__).resolve().parent.parent
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
-LIB = Path(PDK) / "sky130A/libs.tech/combined/sky130.lib.spice"
 INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set ngbehavior=hsa"]
 
 # A missing kit or ngspice fails these tests: nothing here is skipped.
@@ -53,13 +50,7 @@ def run(tmp_path, vd, vdn, edit=None):
         (tmp_path / "latch.sp").write_text(text)
         text = DECK.format(lib=LIB, root=tmp_path, vd=vd, vdn=vdn).replace(
             f"{tmp_path}/spice/latch.sp", f"{tmp_path}/latch.sp")
-    (tmp_path / "run.sp").write_text(text)
-    (tmp_path / ".spiceinit").write_text("\n".join(INIT) + "\n")
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path))
-    done = subprocess.run(["ngspice", "-b", str(tmp_path / "run.sp")], cwd=tmp_path, env=env,
-                          capture_output=True, text=True, timeout=300)
-    log = done.stdout + done.stderr
-    figures = {m[1]: float(m[2]) for m in re.finditer(r"(?m)^(\w+) = (\S+)\s*$", log)}
+    figures, log = run_ngspice(text, tmp_path, tmp_path, INIT)
     assert set(figures) == {"under_rst", "after_p", "after_n"}, log[-2000:]
     return figures
 

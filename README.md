@@ -125,7 +125,7 @@ trim-mismatch` (docs/notes.md), and `make layout-plot` (docs/column_layout.png).
 | rtl/ | the logic: adc_ctrl (phases, counter with preset and window, blanking, thermometer decoder), code_latch |
 | tb/channel_seq.sv | bench only: the logic's wrapper for d_cosim, the conversion sequence and the trim search task |
 | benches/ | the ngspice decks and the command benches (convert.py: trim, gain, convert, power, demo, full_length, trim_mismatch; channel.py: decks and readings; ramp_static.py and ramp_decks.py: the ramp bench and its transient check; crossings.toml: the crossings and drift runs) |
-| scripts/ | generators of spice/channel.sp and of the ramp array's files; bench_times.py |
+| scripts/ | generators of spice/channel.sp and of the ramp array's files; bench_times.py; pair_caps.py (a differential pair's extracted capacitances side by side, docs/notes/column.md item 24) |
 | layout/ | column.py, the drawn column (klayout.db; `make layout` writes build/layout/column.gds), and plot.py |
 | signoff/ | the two sign-off configurations, the locked limits (copies, as locked), ramp_tran.toml (outside CI) and the pending list |
 | tests/ | tests of the project's own measurement code; tests/cases holds their self-made inputs |

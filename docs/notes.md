@@ -179,6 +179,21 @@ run that made it; all are schematic.
     4 s in that mode, docs/notes/ramp.md item 19). With item 14 alone the benches are estimated at
     about 314 CPU-minutes, still over the 200 of review R13 (signoff/pending, ci_time).
 
+16. **The sample remembered the previous one (review R21).** With 75 ns of tracking (TS high from
+   clock 0 rising to clock 1 falling) the top plates were still short of a new input when TS fell:
+   in the convert bench on the drawn column (clean-clone run of c140ce3, tops.dat) by up to 2.2 mV
+   at ss for -0.3 V after +0.4 V, 0.4 mV at tt, 0.13 mV at ff. Cause: the plates settle through
+   the accumulator's 5 kohm and S1's Ron into about 1.5 pF, a time constant of about 10 ns at ss,
+   and 75 ns is about 7 of them. Fix: TS is high from clock 0 rising to clock 2 falling (125 ns;
+   rtl/adc_ctrl.sv, phases S_CLK0 to S_CLK2): a conversion is 3 + W clocks, the DAC jumps to the
+   preset at clock 3, and with W at most 1023 a conversion is still 1026 clocks (19.49 kS/s); the
+   last code counted is 1022 (1023 reads as no hit). The tracking bench (benches/tracking.sp, row
+   review_r21_tracking): a full-scale sample after the opposite one, the top plates' difference
+   1 ns before TS falls against the input: 0.00092 LSB at tt, 0.0093 at ss, 0.0002 at ff
+   (`signoff sim signoff/skydualramp.toml tracking --corner tt,ss,ff`, drawn column extracted,
+   before the latch and layout changes of the same work); on a scratch copy with 75 ns of
+   tracking the same bench read 1.176 LSB at ss and 0.087 at ff (a time constant of about 10 ns).
+
 ## Gain error over supply (row gain_error)
 
 With the trim held from 1.8 V and 27 C, the gain bench read at 1.62 V 0 C / 1.62 V 85 C / 1.98 V
@@ -233,6 +248,13 @@ With the trim held from 1.8 V and 27 C, the gain bench read at 1.62 V 0 C / 1.62
    Next: the generator's and the lines' shares at the same points (drift_ramp, drift_lines on the
    drawn column), so that each part's temperature and supply change can be set small on its own
    rather than against the other.
+7. S1/S2's PMOS halves 12/0.55 (docs/notes/sampling.md), the tracking phase at 125 ns (item 16)
+   and the preamp of docs/notes/column.md item 22, on the drawn column extracted, one gain point
+   at a time (`signoff sim signoff/skydualramp.toml gain --corner C --at vdd=V --at temp=T -j 1`,
+   the stage-1 loads at 75/0.75): tt 1.62 V 85 C -0.4535 % (-0.468 with 15/0.6), ss 1.62 V 85 C
+   -0.348 % (-0.823), ss 1.98 V 85 C -0.159 % (-0.392), ff 1.62 V 85 C +0.209 % (+0.484). Every
+   point of the four moved toward zero; tt at 1.62 V, 85 C still misses. The twelve points are in
+   the clean-clone run that the README's table comes from.
 
 ## The trim under mismatch (make trim-mismatch)
 

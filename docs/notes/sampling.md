@@ -154,6 +154,56 @@ too (0.60 LSB at most, extracted); with 12/0.55 the largest is 0.43 LSB (ss, ext
 edited). The static bow at 0.1 V that the change removes is about 0.1 to 0.15 LSB at ss: the change
 alone cannot bring the convert bench's -98 at -0.1 V to within 2 LSB of -102.4.
 
-Not run after the change: the convert and gain benches (R20's bar: every gain point within +-0.3 %,
-eight inputs within 2 LSB, on the drawn column), the comparator, noise and buffer benches, the
-column's sign-off (its LVS fails until the layout is redrawn).
+The layout was then redrawn with 12/0.55 (layout/column.py) and the converter run on it (drawn
+column extracted, the stage-1 loads of the preamp at 90/0.9 at ss and 75/0.75 at tt and ff,
+docs/notes/column.md item 22; `signoff sim signoff/skydualramp.toml convert --corner C`): the
+eight inputs about the zero code, against 102.4, 204.8, 307.2 and 409.6:
+
+| corner | -0.4 | -0.3 | -0.2 | -0.1 | +0.1 | +0.2 | +0.3 | +0.4 | eight_inputs, LSB | -0.49 V, LSB |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -410 | -306 | -203 | -101 | 100 | 202 | 305 | 409 | 2.8 | -0.24 |
+| ss | -409 | -305 | -201 | -99 | 99 | 201 | 304 | 408 | 3.8 | -1.24 |
+| ff | -411 | -308 | -204 | -103 | 101 | 203 | 307 | 410 | 1.8 | -3.24 |
+
+(before, 15/0.6 and the 75 ns tracking: ss -408 / -303 / -201 / -98 and 100 / 202 / 305 / 408,
+eight_inputs 4.4 LSB). At ss the transfer is now symmetric about the zero code but still reads
+about 3 to 4 codes short at +-0.1 to +-0.3 V and 1 to 2 short at +-0.4 V, between the trim's two
+points at +-0.45 V: a compression of the small-signal gain by about 3 %, where this bench puts
+0.3 to 0.4 LSB of bow in the single column's own transfer. So most of review R20's compression is
+not in the column on ideal lines.
+
+**The split in the channel (convert bench at tt, drawn column extracted, trim code 30, span 919).**
+Each run below is `signoff sim signoff/skydualramp.toml convert --corner tt -j 1` on a scratch copy
+of eaf008d whose convert bench also printed each input's located crossing (the strobes' difference
+fitted about the crossing, as the trim reads it) less the zero run's, against v/LSB. The odd part,
+(e(v) - e(-v))/2 less the chord through +-0.45 V, is the compression about the zero code; the even
+part is the rest.
+
+| run | odd part at 0.1 / 0.2 / 0.3 / 0.4 V, LSB | even part, LSB | trim code, span |
+|---|---|---|---|
+| as committed | -1.62 / -2.30 / -0.99 / -0.11 | +0.3 to +1.07 | 30, 919 |
+| the eight inputs' windows started 32 codes before the crossing | -1.67 / -2.53 / -1.72 / -0.51 | | 30, 919 |
+| the 63 lumped columns' S1/S2 as ideal switches (no channel charge), trim held at 63 | +0.27 / +0.23 / +0.65 / +0.21 | +0.44 to +1.05 | 63 (held) |
+| the same, trim searched | | | 30 and 993 read 963 apart: the formula's code 68, out of range |
+| 32 pF to VSS on each ramp line at the columns' end | not read | | 61, 955 |
+
+So the compression comes from the other 63 columns: as their switches open, the channel charge of
+their NMOS halves kicks the shared ramp lines through their plates, and the measured column, whose
+PMOS half is still closed for part of the input range, takes Cs times the lines' kick into its
+sample. The kick follows the columns' common input, non-linearly (the PMOS halves conduct over part
+of the swing), and it costs about 4.8 % of gain at tt, 1.8 V (963 codes of span against 919), which
+the trim takes back at its own supply and temperature only. The window start is not the cause. A
+line capacitor of 32 pF (ideal, scratch) took back about 82 % of that gain (span 955).
+
+What this means beyond the rows: one column's sample depends on the other columns' mean input. With
+the gain share above, a column at +0.4 V reads about 4.8 % of 0.4 V (about 19 LSB) differently in a
+scene at 0 V than in a scene at +0.4 V. No row of the specification reads it; it stays in
+signoff/pending (column_crosstalk).
+
+A bottom-plate switch (an NMOS between each ramp line and its plates, opened first on TS falling,
+closed again after S1/S2) was tried on a scratch copy of the schematic column and of the lumped
+load: trim code 45, span 937, against 46 and 938 without it, so as drawn there it did not take the
+kick out; its timing against the PMOS halves' opening was not examined. It would need the column
+redrawn.
+
+Review R20's bar (eight inputs within 2 LSB, every gain point within +-0.3 %) is not met (signoff/pending, review_r20_transfer).
