@@ -32,10 +32,12 @@ buffer: ramp_buffer at unity gain under the full column load of one ramp line
 * RP node (estimate); steps have 1 ns edges. Load per line: ramp line 31 ohm, 0.3 pF as a pi
 * (1 mm of metal 2, 4 um wide: 250 squares at 0.125 ohm; estimate)
 * (estimate); MIM bottom-plate parasitic 64 x 20 fF (estimate); the 64 columns' Cs as one
-* cap_mim_m3_1 of 64 pF (bottom plate on the line). Top plates: while sampling, held through
-* 125 ohm (64 x (5 k source + 3 k switch)) to an AC ground; while ramping, floating with Cp +
-* preamp gates 64 x 55 fF to ground.
-* LSB here = one code on the ramp line: 488.3 uV / a, a = 0.985: 495.7 uV.
+* cap_mim_m3_1 of 64 pF (bottom plate on the line); the line's own capacitor, 32 pF of MIM at the
+* columns (spice/channel.sp). Top plates: while sampling, held through 125 ohm (64 x (5 k source +
+* 3 k switch)) to an AC ground; while ramping, floating with Cp + preamp gates 64 x 55 fF to ground.
+* LSB here = 495.7 uV, one code on the ramp line with R_S at 89 units; with 86 units (the
+* generator's ratio since the line capacitors) a code is 513.0 uV on the lines, so the tolerances
+* below are 3.4 % tighter than 0.25 and 0.1 of a code, and the step 3.4 % smaller than one.
 
 .include spice/ramp_buffer.sp
 
@@ -49,6 +51,8 @@ RL   LINE FAR 31
 CL2  FAR  0   0.15p
 CBP  FAR  0   1.28p
 XCS  TOP  FAR sky130_fd_pr__cap_mim_m3_1 W=178.7 L=178.7 MF=1
+* the line's own capacitor at the columns (spice/channel.sp): 16 x 2.0 pF MIM
+XCD  FAR  0   sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 m=16
 .ends colload
 
 VCM  vcm 0 {vcm}

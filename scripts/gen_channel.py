@@ -38,6 +38,14 @@ def main():
 * settle through the line before TS falls (review R5; docs/notes.md). The other 63 columns are the
 * bench's lumped load on RAMP_P and RAMP_N (spice/column_load.sp). RP and RN, the array's outputs,
 * stay inside.
+* Line capacitors: 32 pF of MIM on each ramp line at the columns (16 x cap_mim_m3_1 31.5 x 31.5,
+* 2.0 pF each, a strip along the column row). When TS falls the 64 columns' top plates let go of
+* their inputs and the lines' load drops from about 65 pF to the few pF of plate parasitics; the
+* channel charge of the 64 switches then kicks both lines, while a column whose PMOS half still
+* conducts takes Cs times that kick into its sample. The kick follows the columns' common input
+* (a compression of about 4.8 % of gain at tt without these capacitors, and crosstalk between
+* columns; docs/notes/sampling.md). 32 pF cuts it about six times; the buffers are designed for
+* the load with them (benches/buffer.sp).
 .subckt {wrap(["channel", *ports])}
 {wrap(gen)}
 xcol VDDC VSS IB_COL VCM VIP VIN RAMP_P RAMP_N TS CLK RST COMP column
@@ -48,6 +56,9 @@ clinep2 RAMP_P VSS 150f
 rlinen GEN_N RAMP_N 31
 clinen1 GEN_N VSS 150f
 clinen2 RAMP_N VSS 150f
+* line capacitors (product, see above): bottom plate (metal 3) on VSS, top plate on the line
+xcdp RAMP_P VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=16
+xcdn RAMP_N VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=16
 * (the measured column's MIM bottom-plate parasitics are in spice/sampler.sp)
 .ends channel
 """
