@@ -52,13 +52,16 @@ ibp vdd ibp 10u
 ibn vdd ibn 10u
 xbp vdd 0 ibp rp genp ramp_buffer
 xbn vdd 0 ibn rn genn ramp_buffer
-* the ramp lines: 31 ohm and 0.3 pF as a pi (as in spice/channel.sp)
+* the ramp lines: 31 ohm and 0.3 pF as a pi, and the lines' capacitors (as in spice/channel.sp)
 rlp genp ramp_p 31
 rln genn ramp_n 31
 clp1 genp 0 0.15p
 clp2 ramp_p 0 0.15p
 cln1 genn 0 0.15p
 cln2 ramp_n 0 0.15p
+* the lines' own capacitors at the columns (as in spice/channel.sp)
+xcdp ramp_p 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=16
+xcdn ramp_n 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=16
 * the measured column's accumulator (5 kohm, 0.5 pF a side) and the 63 others' (63 in parallel)
 vip vips 0 {0.8 + vd2}
 vin vins 0 {0.8 - vd2}

@@ -40,19 +40,22 @@ SERVO_BIAS = "* the servo's bias current\nibs vdd ib_srv 10u\n"
 
 LOAD = """\
 * each ramp line and its column load: 1 mm of metal 2, 4 um wide (31 ohm, 2 x 150 fF), 64 columns'
-* Cs as one kit MIM of 64 pF whose top plate sits at VCM through 5 kohm, 64 x 20 fF of bottom plate
+* Cs as one kit MIM of 64 pF whose top plate sits at VCM through 5 kohm, 64 x 20 fF of bottom plate,
+* and the line's own 32 pF of MIM at the columns (spice/channel.sp)
 rlinep gen_p ramp_p 31
 clinep1 gen_p 0 150f
 clinep2 ramp_p 0 150f
 xcsp topp ramp_p sky130_fd_pr__cap_mim_m3_1 w=178.7 l=178.7
 cbpp ramp_p 0 1.28p
 rtopp topp vcm0 5k
+xcdp ramp_p 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=16
 rlinen gen_n ramp_n 31
 clinen1 gen_n 0 150f
 clinen2 ramp_n 0 150f
 xcsn topn ramp_n sky130_fd_pr__cap_mim_m3_1 w=178.7 l=178.7
 cbpn ramp_n 0 1.28p
 rtopn topn vcm0 5k
+xcdn ramp_n 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=16
 """
 
 # the array devices whose Vds - Vdsat the static bench reports (headroom_mv): reference, pedestals,

@@ -5,7 +5,9 @@ the time-delay-integration line sensor of a lens-less optofluidic cell microscop
 current-steering ramp generator steers each of its 1023 unit currents into one of two matched
 res_high_po loads, so that a rising and a falling ramp take equal steps; each column samples Vi+
 and Vi- on the top plates of two 1 pF MIM capacitors whose bottom plates ride the two ramps, and a
-three-stage preamplifier and a latch stop a shared counter's code when the top plates cross.
+three-stage preamplifier and a latch stop a shared counter's code when the top plates cross. Each
+ramp line carries 32 pF of MIM at the columns, which holds it steady while the 64 columns' switches
+open (docs/notes.md item 17).
 It converts at 19.49 kS/s (1026 clocks at 20 MHz) with a 1.0 V differential full scale, from 1.62
 to 1.98 V and 0 to 85 C.
 

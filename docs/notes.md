@@ -194,6 +194,29 @@ run that made it; all are schematic.
    before the latch and layout changes of the same work); on a scratch copy with 75 ns of
    tracking the same bench read 1.176 LSB at ss and 0.087 at ff (a time constant of about 10 ns).
 
+17. **The other columns' switch charge compressed the transfer (review R20).** With the column
+    drawn and S1/S2's PMOS halves at 12/0.55, the convert bench still read the eight inputs 1 to 4
+    codes short between the trim's points at +-0.45 V (eight_inputs 2.8 / 3.8 / 1.8 LSB at tt / ss
+    / ff), where the sampling bench puts 0.3 to 0.4 LSB of bow in the single column. Cause, measured
+    on scratch copies at tt (docs/notes/sampling.md, the split in the channel): when TS falls the 64
+    columns' plates let go of their inputs, the lines' load drops from about 65 pF to a few pF, and
+    the switches' channel charge kicks both lines while a column whose PMOS half still conducts
+    takes Cs times the kick into its sample. The kick follows the columns' common input and cost
+    about 4.8 % of gain (span 963 codes with ideal switches in the lumped columns, 919 with the
+    real ones); the trim took it back at 1.8 V, 27 C only. Fix: 32 pF of MIM on each ramp line at
+    the columns (scripts/gen_channel.py), which holds the lines through the kick, and R_S at 86
+    units in place of 89 (and the pedestal at 195 units in place of 202) so that the trim lands
+    near code 32 with the larger step the channel then needs (scripts/gen_ramp.py). Convert bench
+    after the fix (`signoff sim signoff/skydualramp.toml convert --corner tt` and `--corner ss,ff`,
+    drawn column extracted, generator schematic): trim codes 33 / 26 / 40, eight_inputs 0.8 / 0.8 /
+    2.4 LSB, +-0.1 V 102 / -102 (tt), 102 / -102 (ss), 102 / -103 (ff), -0.49 V -0.24 / -1.24 /
+    -2.24 LSB. The buffers with the added load (buffer bench, schematic, tt / ss / ff): phase
+    margin 70.5 / 68.8 / 69.3 deg (74.3 to 75.5 before), one-LSB settling at most 15.8 ns (15.3),
+    jump 50.4 ns (49.9), kick 64.8 ns (64.2). The servo and the ramp bench at ss with the new
+    ratio: trim step at most 0.131 %, servo phase margin at least 76.8 deg, start-up 4.5 us, ramp
+    DNL 0.0009 LSB, swings 522.7 mV. Area: 64 pF of MIM, about 32 000 um2, as a strip along the
+    column row (not drawn: only the column is).
+
 ## Gain error over supply (row gain_error)
 
 With the trim held from 1.8 V and 27 C, the gain bench read at 1.62 V 0 C / 1.62 V 85 C / 1.98 V
@@ -255,6 +278,24 @@ With the trim held from 1.8 V and 27 C, the gain bench read at 1.62 V 0 C / 1.62
    -0.348 % (-0.823), ss 1.98 V 85 C -0.159 % (-0.392), ff 1.62 V 85 C +0.209 % (+0.484). Every
    point of the four moved toward zero; tt at 1.62 V, 85 C still misses. The twelve points are in
    the clean-clone run that the README's table comes from.
+8. The split in the channel (docs/notes/sampling.md, convert bench at tt on scratch copies): the
+   compression about the zero code and about 4.8 % of gain come from the other 63 columns' switch
+   charge on the shared ramp lines at the sampling instant; the trim takes the gain back at 1.8 V,
+   27 C, and the kick's change with supply and temperature is left.
+9. The line capacitors (item 17: 32 pF of MIM on each line, R_S at 86 units), all twelve points
+   (`signoff sim signoff/skydualramp.toml gain -j 6`, drawn column extracted, generator schematic;
+   trim codes 33 / 26 / 40):
+
+   | corner | 1.62 V 0 C | 1.98 V 0 C | 1.62 V 85 C | 1.98 V 85 C |
+   |---|---|---|---|---|
+   | tt | -0.183 % | -0.331 % | +0.244 % | +0.083 % |
+   | ss | -0.035 % | -0.156 % | +0.320 % | +0.122 % |
+   | ff | -0.151 % | -0.313 % | +0.334 % | +0.231 % |
+
+   Every point is within +-0.4 % (row gain_error met); four lie outside review R20's +-0.3 %. What
+   is left is mostly temperature (+0.36 to +0.49 % from 0 to 85 C at 1.62 V) and a smaller supply
+   part (-0.12 to -0.16 % from 1.62 to 1.98 V at 0 C); item 6 put +0.9 % from 0 to 85 C in the
+   column alone on ideal ramps, with the earlier switch. Not mended here.
 
 ## The trim under mismatch (make trim-mismatch)
 
@@ -289,7 +330,7 @@ simulation jobs): +0.1 V converted in a full-length conversion (all 1024 codes, 
 preset window stands for the full ramp at this input (architecture: the preset window). ngspice
 took 4813 s of CPU time (80 CPU-minutes) for the one run; the bench's time-out is 120 minutes.
 
-## Open: the conversion rows on the drawn column with the larger S1/S2 PMOS halves
+## The conversion rows on the drawn column with the larger S1/S2 PMOS halves
 
 The clean-clone sign-off run of 94b692a (convert bench, drawn column extracted, generator
 schematic) read eight_inputs 2.8 / 4.4 / 2.4 LSB at tt / ss / ff (row 4), -0.49 V at -1.24 /
@@ -299,5 +340,7 @@ two points at +-0.45 V. On the schematic column with the earlier S1/S2 (2 x 2.75
 2 x 3/0.35) every one of these rows was met (clean-clone run of 4256c7d). Cause, as far as run:
 S1/S2's PMOS halves, one 15/0.6 finger each since the hold-droop fix (docs/notes/column.md item
 19), open last and leave on each top plate a channel charge that follows its input non-linearly;
-the same charge moves the gain with supply and temperature (row gain_error). Not yet mended: S1/S2
-must be sized for the transfer, the gain, the hold droop and Ron together, on the drawn column.
+the same charge moves the gain with supply and temperature (row gain_error). Then: S1/S2's PMOS
+halves 12/0.55 (docs/notes/sampling.md) took the single column's bow to 0.43 LSB at most, and the
+rest, the other columns' switch charge on the shared lines, was taken out by the line capacitors
+(item 17): eight_inputs 0.8 / 0.8 / 2.4 LSB, review R2 and R4 met at tt, ss and ff.

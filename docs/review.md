@@ -28,6 +28,12 @@ Where a row of the project's own configuration gates the finding, its name is gi
 | R17 | input noise 0.42 mV against 0.45; the generator's part 0.38 mV | the buffers' cascode-gate bias branches bypassed (4 pF on VBPC and VBNC), larger Miller capacitors (docs/notes/buffer.md, 9), then the buffer's first stage three times larger (items 11 to 13; a wider array met the aim but was not adopted) | input noise 0.180 / 0.206 mV at tt (0 / 85 C), 0.194 / 0.215 at ss, under the 0.40 aim; the generator's part 0.119 / 0.131 mV against the preamp's 0.104 / 0.124 at tt, 0.111 / 0.127 against 0.136 / 0.147 at ss (noise bench, drawn column extracted, generator schematic, working tree of 94b692a) | total met; the balance met at ss, not at tt, three attempts recorded (signoff/pending, noise_balance) |
 | R18 | the buffer keeps 30 mV of headroom at ff | the buffer at the crossing ff, 1.62 V, 85 C (`make crossings`) | phase margin 64.2 deg, one-LSB settling 9.3 ns, loop gain 69.8 dB, headroom 32 mV there (buffer bench, docs/crossings.md, schematic, first-cut buffer); with the larger first stage 72.4 deg and 14.2 ns there (docs/crossings.md) | met: it settles |
 | R19 | project files spoke of people; the README's table came from another commit's run | reworded (benches/noise.sp, docs/notes/ramp.md, docs/notes/column.md, this table); the README's tables are the clean-clone `.ci/run` of 4256c7d, schematic and say so | no such word left (grep over the project) | fixed |
-| R20 | the sampled transfer bows at ss (small-signal gain about 3 % under the trim's chord, convert bench, drawn column) | the sampling bench splits the mechanisms (benches/sampling.sp, bench "sampling", no row; tests/test_sampling_bench.py); S1/S2's PMOS halves 12/0.55 in place of 15/0.6 (docs/notes/sampling.md) | before: crossing bow 0.60 / 0.17 / 0.55 LSB at ss / tt / ff (extracted), all of it in the sampled difference (PMOS channel charge), tracking memory under 0.002 %, compare phase under 0.01 LSB; after: 0.34 / 0.06 / 0.34 LSB (schematic; `signoff sim signoff/skydualramp.toml sampling --corner C --schematic`), 0.43 / 0.15 / 0.42 LSB (the extracted netlist with the PMOS sizes edited); R7 2.75 kohm and droop 0.082 LSB at ff 1.62 V (extracted netlist with the sizes edited) | open: the layout still draws 15/0.6; the convert and gain benches (the bar: gain within +-0.3 %, eight inputs within 2 LSB) not run after the change; the column's static bow (0.6 LSB at ss) is far under the convert bench's (about 4 LSB at -0.1 V) |
-| case 1 | TS from a falling-edge register gives 50 ns of sampling | TS = a rising-edge register (clock 0) OR a falling-edge one (clock 0 falling to clock 1 falling): high from 0 to 75 ns, glitch-free (rtl/adc_ctrl.sv); the convert bench samples each +-input right after its opposite's full sample | TS rose at 51.6 ns and fell at 127.3 ns for a clock 0 at 50 ns (logic-only d_cosim deck, scratch); eight inputs within 0.8 LSB at tt in that order (convert bench, tt) | fixed |
+| R20 | the sampled transfer bows at ss (small-signal gain about 3 % under the trim's chord, convert bench, drawn column) | the sampling bench splits the column's own mechanisms (benches/sampling.sp, bench "sampling", no row; tests/test_sampling_bench.py): tracking memory, the sampled difference and the compare phase; S1/S2's PMOS halves 12/0.55 in place of 15/0.6, drawn (docs/notes/sampling.md); the convert bench split in the channel on scratch copies (the window start, ideal switches in the lumped columns); then 32 pF of MIM on each ramp line and R_S at 86 units (docs/notes.md item 17) | the column alone: tracking memory under 0.002 %, compare phase under 0.01 LSB, the PMOS halves' bow 0.43 LSB at most (ss, extracted); in the channel at tt the other 63 columns' switch charge on the shared lines made the compression (about 4.8 % of gain: span 963 codes with ideal lumped switches, 919 with real ones; the window start not a cause); R7 and the droop in R7's row and hold_droop. CI_R20 | open: the bar's eight inputs within 2 LSB missed at ff (2.4) and four gain points at 0.31 to 0.34 % against its +-0.3 % (signoff/pending, review_r20_transfer); the specification's gain_error and eight_inputs and review R2 and R4 met |
+| R21 | the sample remembers the previous one (tracking time constant about 10 ns at ss against 75 ns of tracking) | TS high for 125 ns, clock 0 rising to clock 2 falling (rtl/adc_ctrl.sv; a conversion is still 1026 clocks); the tracking bench (benches/tracking.sp, `review_r21_tracking`): a full-scale sample after the opposite one, the top plates' difference 1 ns before TS falls against the input, at most 0.1 LSB | CI_R21; on a scratch copy with 75 ns of tracking the same bench read 1.176 LSB at ss (docs/notes.md item 16) | met at every corner |
+| R22 | offset margin: comparator_offset_sigma 2.97 mV at ss on the drawn column, and the split by device over 2.2 mV | the preamp's stage-1 loads 75/0.75 and 37.5/0.75, stage-2 loads 28/0.7 and 14/0.7, tails at 40 and 20 uA, drawn (docs/notes/column.md items 21 and 22; 90/0.9, 80/1.6, 120/1.2 and standard loads tried) | CI_R22; the split by device not run on the applied sizing, estimated about 2.3 mV from docs/notes/column.md item 21's shares | row met; the split by device at most 2.2 mV not shown (signoff/pending, review_r22_offset_split) |
+| R23 | the review table's figures came from runs other than the README's | every figure of R1 to R25 below that a CI bench makes is from the clean-clone run that the README's table comes from; figures that CI does not make name their own run; the listed miss of the measurement tests is re-listed as what it is (tests/test_column_benches.py: the switch bench's added-capacitor case, xfail; the comparator's two sampled-input cases plain tests again) | this table | fixed |
+| R24 | CI time: 53 minutes on 8 cores, 359 CPU-minutes, against the 45-minute bar, with the model and the flow still to come | the ramp bench's sweep in one step a code (1027 points in place of 2943); the trim in +-12-code windows measured and not taken (it moved the trim code by 1 at ss and 2 at ff); the trim shared between benches not applied (benches share no results) | CI_R24 | open: over 200 CPU-minutes (signoff/pending, ci_time) |
+| R25 | the latch's reset did not force COMP low (COMP followed SA while RST was high) | COMP = NOR(QB, RST) in spice/latch.sp, drawn; tests/test_latch_reset.py (spice/latch.sp alone at tt): COMP stays low under RST through three decisions, and once RST falls it follows decisions of both signs, in both orders; the earlier output stage, edited into a copy, lets COMP follow the core under RST (the test's reading sees it) | 3 passed (`python3 -m pytest -q tests/test_latch_reset.py`, schematic latch) | fixed |
+| redraw | the preamp's gates and stage-1 outputs not drawn alike (GP 33.2 fF to VSS against GN 20.7; A1P and A1N 2.9 fF apart) | layout/column.py draws GP/GN and A1P/A1N as mirror images with the same neighbours; scripts/pair_caps.py prints a pair's extracted capacitances side by side (docs/notes/column.md item 24) | GP/GN 46.09 / 46.11 fF in all, A1P/A1N 70.39 / 69.67 fF (scripts/pair_caps.py on the column's extraction); CI_REDRAW | fixed |
+| case 1 | TS from a falling-edge register gives 50 ns of sampling | TS = a rising-edge register (clock 0) OR a falling-edge one (clock 0 falling to clock 1 falling): high from 0 to 75 ns, glitch-free (rtl/adc_ctrl.sv; since review R21 it runs to clock 2 falling, 125 ns); the convert bench samples each +-input right after its opposite's full sample | TS rose at 51.6 ns and fell at 127.3 ns for a clock 0 at 50 ns (logic-only d_cosim deck, scratch); eight inputs within 0.8 LSB at tt in that order (convert bench, tt) | fixed |
 | case 2 | trim range centred on a ratio that counts the preamp gates | a_nom from the top-plate capacitance without the gates (0.985), the ratio built from it; the trim code must lie in 8 to 56 | trim code 35 at tt (convert bench, tt) | fixed at tt |

@@ -195,10 +195,22 @@ of the swing), and it costs about 4.8 % of gain at tt, 1.8 V (963 codes of span 
 the trim takes back at its own supply and temperature only. The window start is not the cause. A
 line capacitor of 32 pF (ideal, scratch) took back about 82 % of that gain (span 955).
 
-What this means beyond the rows: one column's sample depends on the other columns' mean input. With
-the gain share above, a column at +0.4 V reads about 4.8 % of 0.4 V (about 19 LSB) differently in a
-scene at 0 V than in a scene at +0.4 V. No row of the specification reads it; it stays in
-signoff/pending (column_crosstalk).
+What this means beyond the rows: one column's sample depends on the other columns' inputs. Measured
+on scratch copies of the convert bench at tt whose 63 lumped columns sample 0 V throughout while the
+measured column converts the eight inputs, the trim held at the code that the unchanged bench found
+(drawn column extracted):
+
+| circuit | trim code | -0.4 | -0.3 | -0.2 | -0.1 | +0.1 | +0.2 | +0.3 | +0.4 | +-0.45 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| before the line capacitors, others at the same input (as committed) | 30 | -410 | -306 | -203 | -101 | 100 | 202 | 305 | 409 | |
+| before, others at 0 V (+-32-code windows) | 30 | -426 | -320 | -213 | -107 | 106 | 213 | 319 | 425 | -480 / 478 |
+| with the line capacitors, others at the same input | 33 | -410 | -307 | -205 | -102 | 102 | 204 | 307 | 409 | -461 / 460 |
+| with, others at 0 V | 33 | -412 | -309 | -206 | -103 | 103 | 206 | 309 | 412 | -464 / 463 |
+
+Before, a column at +-0.4 V read 16 codes apart between the two scenes (about 4 % of the 0.4 V
+between the other columns' inputs); with the line capacitors 2 to 3 codes (about 0.7 %). With the
+other columns at 0 V and before the capacitors, -0.49 V ran past code 0. No row of the
+specification reads this; it stays in signoff/pending (column_crosstalk).
 
 A bottom-plate switch (an NMOS between each ramp line and its plates, opened first on TS falling,
 closed again after S1/S2) was tried on a scratch copy of the schematic column and of the lumped
@@ -206,4 +218,23 @@ load: trim code 45, span 937, against 46 and 938 without it, so as drawn there i
 kick out; its timing against the PMOS halves' opening was not examined. It would need the column
 redrawn.
 
-Review R20's bar (eight inputs within 2 LSB, every gain point within +-0.3 %) is not met (signoff/pending, review_r20_transfer).
+**The mend: line capacitors.** 32 pF of MIM on each ramp line at the columns (16 x cap_mim_m3_1
+31.5 x 31.5; scripts/gen_channel.py) hold the lines through the kick; R_S at 86 units in place of
+89 gives the larger step that the channel then needs at trim code 32 (docs/notes.md item 17). The
+convert bench on the drawn column, extracted (`signoff sim signoff/skydualramp.toml convert
+--corner tt` and `--corner ss,ff`), about the zero code against 102.4, 204.8, 307.2 and 409.6:
+
+| corner | trim code | -0.4 | -0.3 | -0.2 | -0.1 | +0.1 | +0.2 | +0.3 | +0.4 | eight_inputs, LSB | -0.49 V, LSB |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 33 | -410 | -307 | -205 | -102 | 102 | 204 | 307 | 409 | 0.8 | -0.24 |
+| ss | 26 | -410 | -307 | -204 | -102 | 102 | 204 | 307 | 409 | 0.8 | -1.24 |
+| ff | 40 | -412 | -309 | -206 | -103 | 102 | 205 | 308 | 411 | 2.4 | -2.24 |
+
+The compression about zero is gone at tt and ss. At ff the negative side reads about 2 codes long
+against the positive (an even part), which leaves eight_inputs at 2.4 LSB, over review R20's 2.
+The gain points are in docs/notes.md (gain error over supply, attempt 9).
+
+Review R20's bar (eight inputs within 2 LSB, every gain point within +-0.3 %) is not met in full:
+eight_inputs 2.4 LSB at ff, and four of the twelve gain points between 0.31 and 0.34 % (signoff/pending,
+review_r20_transfer); the specification's rows (gain within +-0.4 %, eight inputs within 4 LSB) and
+review R2 and R4 are met.
