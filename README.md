@@ -32,34 +32,35 @@ to 1.98 V and 0 to 85 C.
 ## Results
 
 The tables below are those that `.ci/run` printed (spec/table.md of build/signoff/skydualramp and
-build/signoff/column) on a clean clone of commit c34112b with an empty HOME, on 8 cores, on
-2026-12-24: 55 minutes in all, 376 CPU-minutes of benches in 80 runs, the longest run 17.6
+build/signoff/column) on a clean clone of commit fd7781e with an empty HOME, on 8 cores, on
+2026-12-25: 49 minutes in all, 339.9 CPU-minutes of benches in 83 runs, the longest run 16.1
 minutes (`make times`). The commit that carries these tables adds only documents (docs/, README,
-the reasons in signoff/pending) to c34112b, whose circuits, benches and layout are those of 94b692a.
-The channel simulates the drawn column, extracted (capacitance only), with the ramp generator's
-blocks as schematics (signoff's status says "schematic" wherever a run holds a block not yet drawn).
+the reasons in signoff/pending) to fd7781e. The channel simulates the drawn column, extracted
+(capacitance only), with the ramp generator's blocks as schematics (signoff's status says
+"schematic" wherever a run holds a block not yet drawn). The channel's four open rows are the
+model's, the logic bench's and the flow's, none of them built yet.
 
 The channel (signoff/skydualramp.toml, kind models), verdict SIGNOFF OPEN:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| input-referred offset, sigma over a fixed-seed mismatch run | at most 2.7 | 2.9694 | mV | ss, sigma of 30 samples | 2.9694 | 2.9694 | missed |
-| every sample resolves +-0.5 LSB about its own offset: input step to valid held output | at most 12 | 11.267 | ns | ss sample 27 | 11.071 | 11.267 | met |
-| worst \|DNL\| over all 1024 codes of the rising ramp, the falling ramp and their difference | at most 0.7 | 0.0006536 | LSB | ss | 0.00021245 | 0.0006536 | met on the schematic |
-| the same over a fixed-seed mismatch run; every sample holds | at most 0.7 | 0.16466 | LSB | tt sample 12 | 0.085201 | 0.16466 | met on the schematic |
-| rising and falling full-scale swings agree | at most 1 | 0 | % | tt | 0 | 0 | met on the schematic |
-| the same over a fixed-seed mismatch run; every sample holds | at most 1 | 0.42553 | % | tt sample 4 | 0.023431 | 0.42553 | met on the schematic |
-| gain error at every supply and temperature with the trim held from 1.8 V and 27 C | at least -0.4, at most 0.4 | -0.8234 | % | ss temp=85 vdd=1.62 | -0.8234 | 0.4843 | missed on the schematic |
-| largest change of the ramp current for one trim code, over all 64 codes | at most 0.25 | 0.13058 | % | ff | 0.13019 | 0.13058 | met on the schematic |
-| conversions of -0.45 V and +0.45 V after the trim and after subtracting the zero-input code | at most 4 | 1.2 | LSB | tt | 1.2 | 1.2 | met on the schematic |
-| eight differential inputs from -0.4 V to +0.4 V after the trim and after subtracting the zero-input code | at most 4 | 4.4 | LSB | ss | 2.4 | 4.4 | missed on the schematic |
-| input-referred noise, an estimate from .noise plus kT/C | at most 0.45 | 0.21512 | mV rms | ss temp=85 | 0.18014 | 0.21512 | met on the schematic |
-| each ramp buffer under full column load | at least 55 | 74.291 | deg | ff | 74.291 | 75.489 | met on the schematic |
-| a one-LSB ramp step settles to 0.25 LSB under full column load | at most 20 | 15.26 | ns | ss | 13.556 | 15.26 | met on the schematic |
-| loop phase margin of the V-to-I servo | at least 55 | 76.079 | deg | ff | 76.079 | 80.112 | met on the schematic |
-| from the supply ramp's end until the ramp current is within 0.5% of its final value | at most 10 | 4.627 | us | ss | 3.2664 | 4.627 | met on the schematic |
-| column_power | at most 300 | 231.75 | uW | tt | 231.75 | 231.75 | met on the schematic |
-| ramp_power | at most 8 | 3.3047 | mW | tt | 3.3047 | 3.3047 | met on the schematic |
+| input-referred offset, sigma over a fixed-seed mismatch run | at most 2.7 | 2.652 | mV | ss, sigma of 30 samples | 2.652 | 2.652 | met |
+| every sample resolves +-0.5 LSB about its own offset: input step to valid held output | at most 12 | 11.374 | ns | ss sample 25 | 11.184 | 11.374 | met |
+| worst \|DNL\| over all 1024 codes of the rising ramp, the falling ramp and their difference | at most 0.7 | 0.00086294 | LSB | ss | 0.00022456 | 0.00086294 | met on the schematic |
+| the same over a fixed-seed mismatch run; every sample holds | at most 0.7 | 0.13945 | LSB | tt sample 8 | 0.082807 | 0.13945 | met on the schematic |
+| rising and falling full-scale swings agree | at most 1 | 1.0691e-08 | % | ff | 0 | 1.0691e-08 | met on the schematic |
+| the same over a fixed-seed mismatch run; every sample holds | at most 1 | 0.53012 | % | tt sample 16 | 0.0026978 | 0.53012 | met on the schematic |
+| gain error at every supply and temperature with the trim held from 1.8 V and 27 C | at least -0.4, at most 0.4 | 0.3341 | % | ff temp=85 vdd=1.62 | -0.3314 | 0.3341 | met on the schematic |
+| largest change of the ramp current for one trim code, over all 64 codes | at most 0.25 | 0.13057 | % | ff | 0.13019 | 0.13057 | met on the schematic |
+| conversions of -0.45 V and +0.45 V after the trim and after subtracting the zero-input code | at most 4 | 0.8 | LSB | tt | 0.8 | 0.8 | met on the schematic |
+| eight differential inputs from -0.4 V to +0.4 V after the trim and after subtracting the zero-input code | at most 4 | 2.4 | LSB | ff | 0.8 | 2.4 | met on the schematic |
+| input-referred noise, an estimate from .noise plus kT/C | at most 0.45 | 0.20642 | mV rms | ss temp=85 | 0.17363 | 0.20642 | met on the schematic |
+| each ramp buffer under full column load | at least 55 | 68.794 | deg | ss | 68.794 | 70.521 | met on the schematic |
+| a one-LSB ramp step settles to 0.25 LSB under full column load | at most 20 | 15.826 | ns | ss | 14.014 | 15.826 | met on the schematic |
+| loop phase margin of the V-to-I servo | at least 55 | 76.779 | deg | ff | 76.779 | 80.89 | met on the schematic |
+| from the supply ramp's end until the ramp current is within 0.5% of its final value | at most 10 | 4.4974 | us | ss | 3.1875 | 4.4974 | met on the schematic |
+| column_power | at most 300 | 257.37 | uW | tt | 257.37 | 257.37 | met on the schematic |
+| ramp_power | at most 8 | 3.3209 | mW | tt | 3.3209 | 3.3209 | met on the schematic |
 | the real-number model, with block parameters simulated at the same corner, against transistor codes | at most 1 |  | LSB |  |  |  | not measured |
 | worst \|INL\| over all codes, on the model | at most 2 |  | LSB |  |  |  | not measured (stretch) |
 | coherent 1.32 kHz sine at 19.49 kS/s, on the model | at least 56 |  | dB |  |  |  | not measured (stretch) |
@@ -67,24 +68,25 @@ The channel (signoff/skydualramp.toml, kind models), verdict SIGNOFF OPEN:
 | outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup and hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | routing, DRC and antenna violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
-| R1: the trim code found at each corner lies inside 8 to 56, leaving range for mismatch | at least 8, at most 56 | 25 |  | ff | 25 | 31 | met on the schematic |
-| R2: the 0.26 V ramp-start jump under full load settles to 0.25 LSB before the first counted strobe | at most 175 | 49.936 | ns | ss | 42.545 | 49.936 | met on the schematic |
-| R2: -0.49 V converts (code about 10) within the conversion rows' 4 LSB, after the jump and blanking | at least -4, at most 4 | -4.24 | LSB | ff | -4.24 | 0.76 | missed on the schematic |
-| R4: +0.1 V reads +102 within 1 LSB about the zero-input code | at least 101.4, at most 103.4 | 100 |  | tt | 100 | 103 | missed on the schematic |
-| R4: -0.1 V reads -102 within 1 LSB about the zero-input code | at least -103.4, at most -101.4 | -98 |  | ss | -103 | -98 | missed on the schematic |
-| R5: the ramp lines' differential error at TS falling, against their settled value, at +-0.45 V | at most 0.1 | 0.0704 | LSB | ff | 0.0038 | 0.0704 | met on the schematic |
-| R5: the sampling kick of 64 columns settles to 0.1 LSB before TS falls (buffer bench load) | at most 75 | 64.244 | ns | ss | 47.55 | 64.244 | met on the schematic |
-| R6: smallest Vds - Vdsat of the column's saturated devices | at least 50 | 118.3 | mV | ss | 118.3 | 118.3 | met |
+| R1: the trim code found at each corner lies inside 8 to 56, leaving range for mismatch | at least 8, at most 56 | 40 |  | ff | 26 | 40 | met on the schematic |
+| R2: the 0.26 V ramp-start jump under full load settles to 0.25 LSB before the first counted strobe | at most 175 | 50.42 | ns | tt | 44.457 | 50.42 | met on the schematic |
+| R2: -0.49 V converts (code about 10) within the conversion rows' 4 LSB, after the jump and blanking | at least -4, at most 4 | -2.24 | LSB | ff | -2.24 | -0.24 | met on the schematic |
+| R4: +0.1 V reads +102 within 1 LSB about the zero-input code | at least 101.4, at most 103.4 | 102 |  | tt | 102 | 102 | met on the schematic |
+| R4: -0.1 V reads -102 within 1 LSB about the zero-input code | at least -103.4, at most -101.4 | -103 |  | ff | -103 | -102 | met on the schematic |
+| R5: the ramp lines' differential error at TS falling, against their settled value, at +-0.45 V | at most 0.1 | 0.0267 | LSB | ss | 0.0141 | 0.0267 | met on the schematic |
+| R5: the sampling kick of 64 columns settles to 0.1 LSB before TS falls (buffer bench load) | at most 75 | 64.759 | ns | ss | 47.721 | 64.759 | met on the schematic |
+| R6: smallest Vds - Vdsat of the column's saturated devices | at least 50 | 118.12 | mV | ss | 118.12 | 118.12 | met |
 | R6: smallest Vds - Vdsat of the buffer's saturated devices | at least 50 | 54.239 | mV | ss | 54.239 | 54.239 | met on the schematic |
-| R7: S1's resistance over 0.55 to 1.3 V | at most 3 | 2.5398 | kohm | ss | 2.5398 | 2.5398 | met |
-| hold droop: change of the top-plate difference over the 51.3 us ramp phase, 1.3 V and 0.3 V sampled | at most 0.1 | 0.067377 | LSB | ff vdd=1.62 | 0.0056318 | 0.067377 | met |
+| R7: S1's resistance over 0.55 to 1.3 V | at most 3 | 2.7293 | kohm | ss | 2.7293 | 2.7293 | met |
+| R21: the top plates' difference 1 ns before TS falls against the input, a full-scale sample after the opposite one | at most 0.1 | 0.0096256 | LSB | ss | 0.0002048 | 0.0096256 | met |
+| hold droop: change of the top-plate difference over the 51.3 us ramp phase, 1.3 V and 0.3 V sampled | at most 0.1 | 0.082736 | LSB | ff vdd=1.62 | 0.0058366 | 0.082736 | met |
 
 The drawn column (signoff/column.toml, kind analog: KLayout and Magic DRC, netgen LVS,
 capacitance extraction; the planted layout fault caught by LVS), verdict SIGNOFF PASS:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| the drawn column resolves +-0.5 LSB about its own offset, input step to valid held output, extracted | at most 12 | 11.157 | ns | ss | 9.9794 | 11.157 | met |
+| the drawn column resolves +-0.5 LSB about its own offset, input step to valid held output, extracted | at most 12 | 11.248 | ns | ss | 9.9971 | 11.248 | met |
 | column pitch: the drawn column's width (the dual-slope paper's column is 14 um wide) | at most 14 | 10 | um | the bounding box of column | 10 | 10 | met (stretch) |
 
 [signoff/pending](signoff/pending) holds everything that is not met or not built, with its figure
@@ -99,9 +101,9 @@ Two commands do it all:
 
 `make demo VIN=0.123` converts a chosen differential input (volts); outside +-0.5 V it says so and
 the code saturates; a value that is not a number is refused. A demo conversion takes about 3
-minutes on one core (2 minutes 14 s for +0.1 V at tt, code 612 at the untrimmed code 32, on an
+minutes on one core (1 minute 51 s for +0.1 V at tt, code 614 at the untrimmed code 32, on an
 8-core machine shared with other simulations, the drawn column's extraction included: `make demo`
-on the column of this commit; about 10 s more to build the logic the first time): a
+on the circuit of fd7781e; about 10 s more to build the logic the first time): a
 transistor-level channel of about 2000 devices in ngspice, 29 clocks of 50 ns (three of tracking,
 TS high for 125 ns from clock 0 rising to clock 2 falling, then the ramp's window).
 
