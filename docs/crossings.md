@@ -44,6 +44,58 @@ item 11 (`signoff sim benches/crossings.toml buffer --corner ff_lowv_hot,ss_lowr
 schematic): pm_deg 72.4 / 71.0 / 77.2, settle_ns 14.2 / 13.2 / 15.7, kick_settle_ns 55.2 / 49.8 /
 62.9 at ff_lowv_hot / ss_lowrc / ff_highrc; the other benches' rows were not run again.
 
+## The runs on fd7781e (S1/S2 12/0.55, the preamp of docs/notes/column.md item 22, the ramp lines' capacitors)
+
+`make crossings` and `make drift` on a worktree of fd7781e (the circuit of the README's clean-clone
+run), on a machine shared with one other simulation. These configurations list no layout, so the
+column here is the schematic (sampler, preamp and latch with their wire-load estimates); the locked
+benches hold the drawn column extracted. The other tables of this file are of earlier circuits, as they say.
+
+| bench | figure | ff_lowv_hot | ss_lowrc | ff_highrc | unit | row and limit |
+|---|---|---|---|---|---|---|
+| buffer | pm_deg | 66.82 | 63.32 | 72.77 | deg | buffer_phase_margin: at least 55 |
+| buffer | settle_ns | 14.81 | 13.61 | 16.41 | ns | buffer_settling: at most 20 |
+| buffer | jump_settle_ns | 49.52 | 41.49 | 57.24 | ns | review_r2_jump_settling: at most 175 |
+| buffer | kick_settle_ns | 65.31 | 49.13 | 64.13 | ns | review_r5_kick_settling: at most 75 |
+| buffer | headroom_mv | 36.24 | 54.24 | 34.51 | mV | review_r6_headroom_buffer: at least 50 (held at ss) |
+| buffer | gain_db | 68.62 | 77.60 | 70.57 | dB |  |
+| servo | pm_deg | 76.71 | 78.83 | 77.63 | deg | servo_phase_margin: at least 55 |
+| servo | startup_us | 3.377 | 3.497 | 4.119 | us | servo_startup: at most 10 |
+| servo | trim_step_pct | 0.1306 | 0.1302 | 0.1307 | % | trim_step: at most 0.25 |
+| servo | headroom_mv | 152.4 | 65.64 | 154.3 | mV | (review R6 held at ss) |
+| switch | ron_max_kohm | 1.059 | 2.729 | 0.5492 | kohm | review_r7_switch_resistance: at most 3 (held at ss) |
+| switch | droop_abs_lsb | 0.0585 | 0 | 0.0041 | LSB | hold_droop: at most 0.1 (held at ff, 1.62 and 1.98 V) |
+| switch | cp_ff | 97.80 | 207.7 | 97.58 | fF | (Cp as the converter sees it, the switches' input-dependent charge included) |
+| comparator | resolve_ns | 9.576 | 10.01 | 9.434 | ns | comparator_resolve: at most 12 (held at ss, 30 samples) |
+| comparator | headroom_mv | 153.5 | 118.1 | 154.6 | mV | review_r6_headroom_column: at least 50 (held at ss) |
+| noise | input_mv | 0.2207 | 0.2154 | 0.2040 | mV rms | input_noise: at most 0.45 (held at tt, ss) |
+| noise | ramps_mv | 0.1386 | 0.1171 | 0.1381 | mV rms | (the generator's part) |
+| noise | preamp_mv | 0.1344 | 0.1548 | 0.1178 | mV rms | (the column's preamp) |
+
+Every row's limit holds at the three crossings. The buffer's phase margin at ss with low R and C
+is 63.3 deg with the line capacitors in its load (71.0 before them, with the larger first stage); the hold droop at ff, 1.62 V,
+85 C is 0.058 LSB (3.09 before S3/S4 became NMOS only, item 2 below).
+
+The drift benches, the same worktree (`make drift`; schematic; each figure the converter's gain
+change from 1.62 to 1.98 V that the part gives):
+
+| corner, temperature | generator (drift_ramp) | column alone (drift_column) | sampling with the 63 on the lines (drift_lines) | line kick at 1.62 / 1.98 V (mV per V of input) | column alone: ramp volts per input volt at 1.62 V |
+|---|---|---|---|---|---|
+| tt, 0 C | -0.075 % | -0.348 % | -0.355 % | 29.1 / 23.7 | 1.0358 |
+| tt, 85 C | -0.063 % | -0.318 % | -0.314 % | 40.7 / 36.1 | 1.0437 |
+| ss, 0 C | -0.085 % | -0.251 % | -0.249 % | 18.9 / 15.2 | 1.0273 |
+| ss, 85 C | -0.073 % | -0.305 % | -0.293 % | 30.8 / 26.3 | 1.0350 |
+| ff, 0 C | -0.068 % | -0.433 % | -0.428 % | 40.8 / 34.5 | 1.0468 |
+| ff, 85 C | -0.061 % | -0.293 % | -0.283 % | 50.2 / 46.3 | 1.0534 |
+
+With the line capacitors the lines' kick is 15 to 50 mV per volt of input 1 ns after TS falls
+(43 to 62 before, at 1.62 V), and the sampling with the 63 others on the lines drifts as the column
+alone does: the supply drift that is left is the column's own (-0.25 to -0.43 %), where the
+earlier switch (2 x 3/0.35 PMOS) drifted by -0.02 to +0.06 %. The last column is the column's
+temperature share: the ramp volts per input volt rise by 0.76 % at tt, 0.75 % at ss and 0.63 % at
+ff from 0 to 85 C, so the column alone makes the converter's gain rise with temperature, which is
+most of what the gain bench reads (docs/notes.md, gain error over supply, attempt 9).
+
 ## What the crossings found, and what was done
 
 1. **Buffer phase margin at ss transistors with low R and C: 53.1 deg** (ramping load, IN = 0.1 V;

@@ -295,7 +295,8 @@ With the trim held from 1.8 V and 27 C, the gain bench read at 1.62 V 0 C / 1.62
    Every point is within +-0.4 % (row gain_error met); four lie outside review R20's +-0.3 %. What
    is left is mostly temperature (+0.36 to +0.49 % from 0 to 85 C at 1.62 V) and a smaller supply
    part (-0.12 to -0.16 % from 1.62 to 1.98 V at 0 C); item 6 put +0.9 % from 0 to 85 C in the
-   column alone on ideal ramps, with the earlier switch. Not mended here.
+   column alone on ideal ramps, with the earlier switch; `make drift` on fd7781e puts +0.63 to +0.76 %
+   there (docs/crossings.md, schematic column). Not mended here.
 
 ## The trim under mismatch (make trim-mismatch)
 

@@ -26,7 +26,7 @@ Where a row of the project's own configuration gates the finding, its name is gi
 | R15 | the ramp DNL figure was not trustworthy (a B-source decoder with no breakpoints: single codes 0.87 LSB off at tt, 3.09 in samples) | two methods: the static ramp bench in CI (benches/ramp_static.py, a DC sweep of the whole generator through all 1024 codes) and the transient at the converter's timing with PWL edges and breakpoints, read 25 ns after each 50 ns step (`make ramp-tran`, benches/ramp_tran.sp); both under the tests of benches/ramp_dnl.py | tt, nominal: static 0.00033 LSB, transient 0.0072 LSB, largest per-step difference 0.0071 LSB (`make ramp-tran`, schematic, before R_S at 86 units); at the strobes the unit gate moved 10 uV and the cascode gate 13 uV: no dynamic error; in the clean-clone `.ci/run` of fd7781e, schematic: ramp_dnl 0.00086 LSB worst (ss), 0.139 over 16 samples, swing match 0.514 % worst sample | met; the static bench runs ngspice without signoff's HSPICE-compatibility line (signoff/pending, ramp_startup_file, tool:) |
 | R16 | gain falls about 1.7 % per volt; the column's share unmeasured | three drift benches split the shares (`make drift`, docs/crossings.md); the servo's output mirror mended (generator -0.06 to -0.08 % from 1.62 to 1.98 V); the lumped load opens with the measured column; S1/S2's NMOS halves turned off first (lines' drift at ff, 0 C -0.481 to -0.183 %, drift_lines, schematic) | with the schematic column and S1/S2 at 2 x 2.75/0.15 and 2 x 3/0.35, every gain point within +-0.2 % (docs/notes.md, gain error over supply, attempt 4); on the drawn column with 15/0.6 PMOS halves, ss 1.62 V 85 C -0.823 %; with 12/0.55 and the ramp lines' capacitors every point within -0.331 to +0.334 %, mostly a temperature change of +0.36 to +0.49 % from 0 to 85 C (gain bench, clean-clone `.ci/run` of fd7781e) | met (`gain_error`); review R20's +-0.3 % is not (signoff/pending, review_r20_transfer) |
 | R17 | input noise 0.42 mV against 0.45; the generator's part 0.38 mV | the buffers' cascode-gate bias branches bypassed (4 pF on VBPC and VBNC), larger Miller capacitors (docs/notes/buffer.md, 9), then the buffer's first stage three times larger (items 11 to 13; a wider array met the aim but was not adopted) | input noise 0.174 / 0.197 mV at tt (0 / 85 C), 0.188 / 0.206 at ss, under the 0.40 aim; the generator's part 0.115 / 0.126 mV against the preamp's 0.096 / 0.113 at tt, 0.109 / 0.124 against 0.129 / 0.137 at ss (noise bench, drawn column extracted, generator schematic, clean-clone `.ci/run` of fd7781e) | total met; the balance met at ss, not at tt, three attempts recorded (signoff/pending, noise_balance) |
-| R18 | the buffer keeps 30 mV of headroom at ff | the buffer at the crossing ff, 1.62 V, 85 C (`make crossings`) | phase margin 64.2 deg, one-LSB settling 9.3 ns, loop gain 69.8 dB, headroom 32 mV there (buffer bench, docs/crossings.md, schematic, first-cut buffer); with the larger first stage 72.4 deg and 14.2 ns there (docs/crossings.md) | met: it settles |
+| R18 | the buffer keeps 30 mV of headroom at ff | the buffer at the crossing ff, 1.62 V, 85 C (`make crossings`) | phase margin 64.2 deg, one-LSB settling 9.3 ns, loop gain 69.8 dB, headroom 32 mV there (buffer bench, docs/crossings.md, schematic, first-cut buffer); with the larger first stage 72.4 deg and 14.2 ns there (docs/crossings.md); on fd7781e, with the line capacitors in its load: 66.8 deg, 14.8 ns, 68.6 dB, headroom 36 mV there (`make crossings`, docs/crossings.md, schematic) | met: it settles |
 | R19 | project files spoke of people; the README's table came from another commit's run | reworded (benches/noise.sp, docs/notes/ramp.md, docs/notes/column.md, this table); the README's tables are the clean-clone `.ci/run` of 4256c7d, schematic and say so | no such word left (grep over the project) | fixed |
 | R20 | the sampled transfer bows at ss (small-signal gain about 3 % under the trim's chord, convert bench, drawn column) | the sampling bench splits the column's own mechanisms (benches/sampling.sp, bench "sampling", no row; tests/test_sampling_bench.py): tracking memory, the sampled difference and the compare phase; S1/S2's PMOS halves 12/0.55 in place of 15/0.6, drawn (docs/notes/sampling.md); the convert bench split in the channel on scratch copies (the window start, ideal switches in the lumped columns); then 32 pF of MIM on each ramp line and R_S at 86 units (docs/notes.md item 17) | the column alone: tracking memory under 0.002 %, compare phase under 0.01 LSB, the PMOS halves' bow 0.43 LSB at most (ss, extracted); in the channel at tt the other 63 columns' switch charge on the shared lines made the compression (about 4.8 % of gain: span 963 codes with ideal lumped switches, 919 with real ones; the window start not a cause); R7 and the droop in R7's row and hold_droop. After the line capacitors (clean-clone `.ci/run` of fd7781e): eight inputs 0.8 / 0.8 / 2.4 LSB at tt / ss / ff, -0.49 V -0.24 / -1.24 / -2.24 LSB, +-0.1 V +102 / -102 at tt and ss, +102 / -103 at ff, gain points -0.331 to +0.334 %, R7 2.73 kohm at ss, hold droop 0.083 LSB at ff 1.62 V (convert, gain and switch benches); the column crosstalk 16 codes at +-0.4 V before the line capacitors, 2 to 3 after (scratch copies at tt, docs/notes/sampling.md) | open: the bar's eight inputs within 2 LSB missed at ff (2.4) and four gain points at 0.31 to 0.34 % against its +-0.3 % (signoff/pending, review_r20_transfer); the specification's gain_error and eight_inputs and review R2 and R4 met |
 | R21 | the sample remembers the previous one (tracking time constant about 10 ns at ss against 75 ns of tracking) | TS high for 125 ns, clock 0 rising to clock 2 falling (rtl/adc_ctrl.sv; a conversion is still 1026 clocks); the tracking bench (benches/tracking.sp, `review_r21_tracking`): a full-scale sample after the opposite one, the top plates' difference 1 ns before TS falls against the input, at most 0.1 LSB | 0.0008 LSB at tt, 0.0096 at ss, 0.0002 at ff (tracking bench, drawn column extracted, clean-clone `.ci/run` of fd7781e); on a scratch copy with 75 ns of tracking the same bench read 1.176 LSB at ss (docs/notes.md item 16) | met at every corner |
