@@ -106,8 +106,8 @@ most of what the gain bench reads (docs/notes.md, gain error over supply, attemp
    9.2 / 9.7 / 8.9 ns (row 20), kick 49 / 63 / 47 ns (row 75), jump 27 / 30 / 25 ns (row 175)
    (buffer bench, `signoff sim signoff/skydualramp.toml buffer --corner C`). Not kept as a row: no
    locked corner has ss with low R and C, and a corner added to the configuration would run every
-   locked row there (the channel benches too); it stays in `make crossings` and in signoff/pending
-   (key crossings).
+   locked row there (the channel benches too); it stays in `make crossings` (63.3 deg there on fd7781e,
+   above).
 2. **Hold droop at ff, 1.62 V, 85 C: 3.09 LSB** (switch bench, 1.3 V and 0.3 V sampled, 51.3 us;
    0.0018 LSB at 1.98 V). Cause: in hold, S5 joins the preamp gate GP to the top plate at 1.3 V, and
    S3's lvt PMOS (gate at VDD = 1.62 V, drain on VCM = 0.8 V) is off by only 0.32 V: about 60 pA hot.
