@@ -331,6 +331,12 @@ simulation jobs): +0.1 V converted in a full-length conversion (all 1024 codes, 
 preset window stands for the full ramp at this input (architecture: the preset window). ngspice
 took 4813 s of CPU time (80 CPU-minutes) for the one run; the bench's time-out is 120 minutes.
 
+Again on a worktree of fd7781e (the circuit of the README's clean-clone run: the drawn column
+extracted, S1/S2 12/0.55, the ramp lines' capacitors, R_S at 86 units; generator schematic; trim
+code 32; `make full-length`, on a machine shared with the crossings and drift runs for its first
+ten minutes): the full-length conversion of +0.1 V read 614 and the +-12-code preset window 614,
+full_minus_preset = 0. The one ngspice run took 47 minutes of wall time (02:26:51 to 03:13:54).
+
 ## The conversion rows on the drawn column with the larger S1/S2 PMOS halves
 
 The clean-clone sign-off run of 94b692a (convert bench, drawn column extracted, generator
