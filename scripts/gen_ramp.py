@@ -16,6 +16,9 @@ N_S = 86         # R_S = 86 resistor units (in vtoi_servo)
 M_REF = 34       # reference diode = 34 array units
 N_PED = 195      # pedestal = 195 units into each load
 RU_W, RU_L = 5.73, 13.4   # resistor unit, res_high_po: about 833 ohm at tt (head 59 + body 774)
+VREF, R_U = 0.5, 833      # the servo's reference (V) and the unit's value at tt (ohm), for the comments
+STEP = VREF * N_L / (N_S * M_REF)       # bottom-plate step at trim code 32 (V); see ramp_array()
+I_UNIT = VREF / (N_S * R_U) / M_REF     # unit current at tt (A)
 
 # the servo's NMOS output mirror (review R16): unit and cascode sizes, R_N's length
 MIR_W, MIR_L = 0.5, 8     # mirror unit, standard Vt: L = 8 for output resistance (IRAMP's node moves with VDD)
@@ -57,11 +60,11 @@ TRIM = [f"TRIM{i}" for i in range(6)]
 def cell(n):
     """A steering cell of n units: unit source, cascode, two PMOS switches and their driver."""
     return f"""
-* ramp_cell{n}: {n} unit(s) of about 198 nA steered into RP (T high) or RN (T low).
+* ramp_cell{n}: {n} unit(s) of about {I_UNIT * 1e9:.0f} nA steered into RP (T high) or RN (T low).
 * G: unit gate (the reference diode's); VC: cascode gate. Units and cascodes take m = n with
 * mult = n so that the kit's mismatch draw is that of n parallel units.
 .subckt ramp_cell{n} VDD VSS G VC T RP RN
-* unit source: pfet_01v8 2/12 (12 um of L: sigma(I)/I about 1.2 % a unit at 198 nA, kit Avt)
+* unit source: pfet_01v8 2/12 (12 um of L: sigma(I)/I about 1.2 % a unit at {I_UNIT * 1e9:.0f} nA, kit Avt)
 {fet('mu', 'X', 'G', 'VDD', 'VDD', 'sky130_fd_pr__pfet_01v8', 2, 12, n)}
 * cascode, lvt (headroom, R6): keeps the unit's Vds fixed whichever way the cell steers
 {fet('mc', 'Y', 'VC', 'X', 'VDD', 'sky130_fd_pr__pfet_01v8_lvt', 1, 0.5, n)}
@@ -98,17 +101,17 @@ def ramp_array():
 * R_L ({N_L} units, about 2.5 kohm) and in the servo's R_S ({N_S} units). The servo sinks IRAMP = VREF/R_S
 * at trim code 32 out of the reference diode, {M_REF} units; a unit carries I_u = IRAMP/{M_REF}. The
 * bottom-plate step is
-*     step = I_u * R_L = VREF * N_L / (N_S * M_REF) = 0.5 V * {N_L} / ({N_S} * {M_REF}) = 0.5 V / 974.67
-*          = 513.0 uV
+*     step = I_u * R_L = VREF * N_L / (N_S * M_REF) = 0.5 V * {N_L} / ({N_S} * {M_REF}) = 0.5 V / {VREF / STEP:.2f}
+*          = {STEP * 1e6:.1f} uV
 * and the target is the step that the channel needs at trim code 32. The held top-plate difference is
 * about 1.05 times the input (the sampling bench's gain figure: the plates' attenuation and the
 * switches' charge), so a code needs about (LSB/2) * 1.05 on each line. With 89 units (495.7 uV) and
 * the ramp lines' capacitors, the convert bench's trim at tt, 1.8 V, 27 C found code 61, i.e. a step of
-* 495.7 uV * (768 + 61)/800 = 513.7 uV (docs/notes/sampling.md); 86 units give 513.0 uV, about one
+* 495.7 uV * (768 + 61)/800 = 513.7 uV (docs/notes/sampling.md); {N_S} units give {STEP * 1e6:.1f} uV, about one
 * trim code under it. One unit of R_S moves the step by about 1.2 % (9 trim codes); the trim takes the
 * rest. Resistor value and process drop out; only unit counts and the mirror ratio remain.
-* Pedestal: 0.1 V / step = 194.9 units, built as {N_PED} units (0.1000 V).
-* Unit current: about 198 nA at tt (0.5 V / ({N_S} * 833 ohm) / {M_REF}).
+* Pedestal: 0.1 V / step = {0.1 / STEP:.1f} units, built as {N_PED} units ({N_PED * STEP:.4f} V).
+* Unit current: about {I_UNIT * 1e9:.0f} nA at tt (0.5 V / ({N_S} * {R_U} ohm) / {M_REF}).
 *
 * Reference diode (IRAMP is sunk here by the servo): ref unit -> lvt cascode connected as a diode
 * (its gate VC is its drain) -> R_B -> IRAMP = G, the units' gate. IRAMP * R_B (about 0.3 V, a
@@ -121,7 +124,7 @@ def ramp_array():
 * 0.42/0.15 and 1/0.15 + 0.42/1): 0.76 um2 of gate, about 7 fF with overlaps (an estimate from
 * gate area at about 8.5 fF/um2; B0..B2 the same).
 * Unit-to-unit matching: the unit is pfet_01v8 2/12 um; the kit's Vth mismatch
-* (5.856 mV um / sqrt(WL)) times gm/Id (about 10 /V at 198 nA) gives sigma(I)/I about 1.2 % a unit.
+* (5.856 mV um / sqrt(WL)) times gm/Id (about 10 /V at {I_UNIT * 1e9:.0f} nA) gives sigma(I)/I about 1.2 % a unit.
 * Gate capacitance on G: about 1460 units * 24 um2, near 300 pF (a slow node, but it only holds DC).
 """]
     for n in (1, 2, 4, 8):

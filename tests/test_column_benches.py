@@ -32,14 +32,14 @@ def run_deck(bench, tmp_path, edits=(), temp=27, vdd=1.8):
     return run_ngspice(deck, tmp_path, ROOT)
 
 
-def run_ngspice(deck, tmp_path, cwd, init=INIT):
+def run_ngspice(deck, tmp_path, cwd, init=INIT, timeout=600):
     """ngspice in batch mode on the deck text, with its own start-up file; returns (figures, log),
     the figures being the log's `name = value` lines."""
     (tmp_path / "run.sp").write_text(deck)
     (tmp_path / ".spiceinit").write_text("\n".join(init) + "\n")
     env = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path))
     done = subprocess.run(["ngspice", "-b", str(tmp_path / "run.sp")], cwd=cwd, env=env,
-                          capture_output=True, text=True, timeout=600)
+                          capture_output=True, text=True, timeout=timeout)
     log = done.stdout + done.stderr
     figures = {m[1]: float(m[2]) for m in re.finditer(r"(?m)^(\w+) = (\S+)\s*$", log)}
     return figures, log

@@ -50,7 +50,7 @@ def run(tmp_path, vd, vdn, edit=None):
         (tmp_path / "latch.sp").write_text(text)
         text = DECK.format(lib=LIB, root=tmp_path, vd=vd, vdn=vdn).replace(
             f"{tmp_path}/spice/latch.sp", f"{tmp_path}/latch.sp")
-    figures, log = run_ngspice(text, tmp_path, tmp_path, INIT)
+    figures, log = run_ngspice(text, tmp_path, tmp_path, INIT, timeout=300)
     assert set(figures) == {"under_rst", "after_p", "after_n"}, log[-2000:]
     return figures
 
