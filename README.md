@@ -34,8 +34,9 @@ to 1.98 V and 0 to 85 C.
 The tables below are those that `.ci/run` printed (spec/table.md of build/signoff/skydualramp and
 build/signoff/column) on a clean clone of commit fd7781e with an empty HOME, on 8 cores, on
 2026-12-25: 49 minutes in all, 339.9 CPU-minutes of benches in 83 runs, the longest run 16.1
-minutes (`make times`). The commit that carries these tables adds only documents (docs/, README,
-the reasons in signoff/pending) to fd7781e. The channel simulates the drawn column, extracted
+minutes (`make times`). The commit that carries these tables adds to fd7781e only documents (docs/,
+README, the reasons in signoff/pending), comments in the ramp generator's generated netlists (the
+unit current computed from the unit counts) and a test's time-out: no circuit, bench or row. The channel simulates the drawn column, extracted
 (capacitance only), with the ramp generator's blocks as schematics (signoff's status says
 "schematic" wherever a run holds a block not yet drawn). The channel's four open rows are the
 model's, the logic bench's and the flow's, none of them built yet.
