@@ -25,6 +25,12 @@ MIR_W, MIR_L = 0.5, 8     # mirror unit, standard Vt: L = 8 for output resistanc
 MIR = "sky130_fd_pr__nfet_01v8"   # standard Vt: less drain-induced change of current than lvt (below)
 CAS_W, CAS_L = 1, 4       # cascode unit, lvt: L = 4 for its own output resistance
 RN_L = 14                 # R_N, res_high_po 0.35 wide: I_REF * R_N about 0.1 V, A above B
+N_D, N_F = 800, 768       # mirror diode units, always-on output units (code 32: N_F + 32 = N_D)
+FOL_W, FOL_L = 8, 1       # input followers
+FS_W, FS_L = 4, 4         # followers' current sources
+PAIR_W, PAIR_L = 8, 4     # stage-1 pair
+LOAD_W, LOAD_L = 1, 2     # stage-1 mirror load
+MP_W, MP_L = 10.8, 4      # MP0 and its copy MP1
 
 # devices
 UNIT = "sky130_fd_pr__pfet_01v8 w=2 l=12"          # array unit (matching)
@@ -214,24 +220,24 @@ def vtoi_servo():
 * ---- input level shift: lvt PMOS followers 8/1 (weak inversion: a low Vsg), 2.5 uA each from PB
 * (1/4 copies, 4/4: a low Vdsat, headroom at 1.62 V); each follower in its own n-well, body on
 * its source (no body effect: the shift stays small enough for the pair's Vds at ss) ----
-{fet('mpfs1', 'LS1', 'PB', 'VDD', 'VDD', 'sky130_fd_pr__pfet_01v8_lvt', 4, 4)}
-{fet('mpf1', 'VSS', 'FB', 'LS1', 'LS1', 'sky130_fd_pr__pfet_01v8_lvt', 8, 1)}
-{fet('mpfs2', 'LS2', 'PB', 'VDD', 'VDD', 'sky130_fd_pr__pfet_01v8_lvt', 4, 4)}
-{fet('mpf2', 'VSS', 'VREF', 'LS2', 'LS2', 'sky130_fd_pr__pfet_01v8_lvt', 8, 1)}
+{fet('mpfs1', 'LS1', 'PB', 'VDD', 'VDD', 'sky130_fd_pr__pfet_01v8_lvt', FS_W, FS_L)}
+{fet('mpf1', 'VSS', 'FB', 'LS1', 'LS1', 'sky130_fd_pr__pfet_01v8_lvt', FOL_W, FOL_L)}
+{fet('mpfs2', 'LS2', 'PB', 'VDD', 'VDD', 'sky130_fd_pr__pfet_01v8_lvt', FS_W, FS_L)}
+{fet('mpf2', 'VSS', 'VREF', 'LS2', 'LS2', 'sky130_fd_pr__pfet_01v8_lvt', FOL_W, FOL_L)}
 * ---- stage 1: tail 2.5 uA (1/4 copy of the IB diode, 4/4), lvt NMOS pair 8/4 in weak inversion ----
 {fet('mnt', 'TAIL', 'IB', 'VSS', 'VSS', 'sky130_fd_pr__nfet_01v8', 4, 4)}
 * FB's side drives the mirror's diode: FB up -> O1 up -> MP0 down -> S down (negative feedback)
-{fet('mn1', 'O1M', 'LS1', 'TAIL', 'VSS', 'sky130_fd_pr__nfet_01v8_lvt', 8, 4)}
-{fet('mn2', 'O1', 'LS2', 'TAIL', 'VSS', 'sky130_fd_pr__nfet_01v8_lvt', 8, 4)}
+{fet('mn1', 'O1M', 'LS1', 'TAIL', 'VSS', 'sky130_fd_pr__nfet_01v8_lvt', PAIR_W, PAIR_L)}
+{fet('mn2', 'O1', 'LS2', 'TAIL', 'VSS', 'sky130_fd_pr__nfet_01v8_lvt', PAIR_W, PAIR_L)}
 * lvt PMOS mirror load 1/2 at 1.25 uA
-{fet('mp3', 'O1M', 'O1M', 'VDD', 'VDD', 'sky130_fd_pr__pfet_01v8_lvt', 1, 2)}
-{fet('mp4', 'O1', 'O1M', 'VDD', 'VDD', 'sky130_fd_pr__pfet_01v8_lvt', 1, 2)}
+{fet('mp3', 'O1M', 'O1M', 'VDD', 'VDD', 'sky130_fd_pr__pfet_01v8_lvt', LOAD_W, LOAD_L)}
+{fet('mp4', 'O1', 'O1M', 'VDD', 'VDD', 'sky130_fd_pr__pfet_01v8_lvt', LOAD_W, LOAD_L)}
 * ---- stage 2: MP0 (lvt 10.8/4, the load diode's W/L density at I_REF = 6.7 uA) into R_S; MP1 the copy.
 * L = 4 (from 2): MP1's drain sits at A, MP0's at S (0.5 V), so the two see Vsd that differ by 0.15
 * to 0.2 V and their ratio moves with the supply through their output resistance: MP1 / MP0 rose
 * 0.058 % from 1.62 to 1.98 V at L = 2 and 0.028 % at L = 4 (drift_ramp bench, tt, 0 C, A at 0.69 V) ----
-{fet('mp0', 'S', 'O1', 'VDD', 'VDD', 'sky130_fd_pr__pfet_01v8_lvt', 10.8, 4)}
-{fet('mp1c', 'A', 'O1', 'VDD', 'VDD', 'sky130_fd_pr__pfet_01v8_lvt', 10.8, 4)}
+{fet('mp0', 'S', 'O1', 'VDD', 'VDD', 'sky130_fd_pr__pfet_01v8_lvt', MP_W, MP_L)}
+{fet('mp1c', 'A', 'O1', 'VDD', 'VDD', 'sky130_fd_pr__pfet_01v8_lvt', MP_W, MP_L)}
 * compensation: Cc 3 pF (MIM 38.6 x 38.6 um) in series with Rz about 20 kohm (zero in the left half
 * plane: Rz > 1/gm(MP0), about 10 kohm)
 xcc S CZ sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
@@ -258,11 +264,11 @@ ccbp CZ VSS 0.3p
 * about 0.2 V (standard-Vt units under lvt cascodes), and the diode's own cascode keeps
 * Vgs(cascode) - I_REF * R_N (about 0.3 V)
 xrn A B VSS sky130_fd_pr__res_high_po w=0.35 l={RN_L}
-{fet('mndc', 'B', 'A', 'XD', 'VSS', 'sky130_fd_pr__nfet_01v8_lvt', CAS_W, CAS_L, 800)}
-{fet('mnd', 'XD', 'B', 'VSS', 'VSS', MIR, MIR_W, MIR_L, 800)}
+{fet('mndc', 'B', 'A', 'XD', 'VSS', 'sky130_fd_pr__nfet_01v8_lvt', CAS_W, CAS_L, N_D)}
+{fet('mnd', 'XD', 'B', 'VSS', 'VSS', MIR, MIR_W, MIR_L, N_D)}
 * 768 units always on: 0.96 * I_REF
-{fet('mno', 'XO', 'B', 'VSS', 'VSS', MIR, MIR_W, MIR_L, 768)}
-{fet('mnoc', 'IRAMP', 'A', 'XO', 'VSS', 'sky130_fd_pr__nfet_01v8_lvt', CAS_W, CAS_L, 768)}""")
+{fet('mno', 'XO', 'B', 'VSS', 'VSS', MIR, MIR_W, MIR_L, N_F)}
+{fet('mnoc', 'IRAMP', 'A', 'XO', 'VSS', 'sky130_fd_pr__nfet_01v8_lvt', CAS_W, CAS_L, N_F)}""")
     for i in range(6):
         n = 2 ** i
         s.append(f"""* trim bit {i}: {n} unit(s), 0.{125*n:04d} % ... {0.125*n:g} % of I_REF; cascode gate CG{i} = A when TRIM{i} is high, else 0 V
