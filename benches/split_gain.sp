@@ -30,6 +30,26 @@ let rp0 = v(rp)
 let rn0 = v(rn)
 let irp0 = @r.xa.xrlp3.rbody[i]
 let irn0 = @r.xa.xrln3.rbody[i]
+let h_xmpb = 1000*(abs(@m.xs.xloop.xmpb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xs.xloop.xmpb.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+echo "h_xmpb = $&h_xmpb"
+let h_xmpfs1 = 1000*(abs(@m.xs.xloop.xmpfs1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xs.xloop.xmpfs1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+echo "h_xmpfs1 = $&h_xmpfs1"
+let h_xmpf1 = 1000*(abs(@m.xs.xloop.xmpf1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xs.xloop.xmpf1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+echo "h_xmpf1 = $&h_xmpf1"
+let h_xmnt = 1000*(abs(@m.xs.xloop.xmnt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xs.xloop.xmnt.msky130_fd_pr__nfet_01v8[vdsat]))
+echo "h_xmnt = $&h_xmnt"
+let h_xmn1 = 1000*(abs(@m.xs.xloop.xmn1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xs.xloop.xmn1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+echo "h_xmn1 = $&h_xmn1"
+let h_xmn2 = 1000*(abs(@m.xs.xloop.xmn2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xs.xloop.xmn2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+echo "h_xmn2 = $&h_xmn2"
+let h_xmp3 = 1000*(abs(@m.xs.xloop.xmp3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xs.xloop.xmp3.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+echo "h_xmp3 = $&h_xmp3"
+let h_xmp4 = 1000*(abs(@m.xs.xloop.xmp4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xs.xloop.xmp4.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+echo "h_xmp4 = $&h_xmp4"
+let h_xmp0 = 1000*(abs(@m.xs.xloop.xmp0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xs.xloop.xmp0.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+echo "h_xmp0 = $&h_xmp0"
+let h_xmp1c = 1000*(abs(@m.xs.xloop.xmp1c.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xs.xloop.xmp1c.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+echo "h_xmp1c = $&h_xmp1c"
 alter vt dc = 1.8
 op
 let rp1 = v(rp)

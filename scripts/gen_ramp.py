@@ -26,7 +26,7 @@ MIR = "sky130_fd_pr__nfet_01v8"   # standard Vt: less drain-induced change of cu
 CAS_W, CAS_L = 1, 4       # cascode unit, lvt: L = 4 for its own output resistance
 RN_L = 14                 # R_N, res_high_po 0.35 wide: I_REF * R_N about 0.1 V, A above B
 N_D, N_F = 800, 768       # mirror diode units, always-on output units (code 32: N_F + 32 = N_D)
-FOL_W, FOL_L = 8, 1       # input followers
+FOL_W, FOL_L = 8, 1   # input followers
 FS_W, FS_L = 4, 4         # followers' current sources
 PAIR_W, PAIR_L = 8, 4     # stage-1 pair
 LOAD_W, LOAD_L = 1, 2     # stage-1 mirror load
