@@ -21,16 +21,16 @@ STEP = VREF * N_L / (N_S * M_REF)       # bottom-plate step at trim code 32 (V);
 I_UNIT = VREF / (N_S * R_U) / M_REF     # unit current at tt (A)
 
 # the servo's NMOS output mirror (review R16): unit and cascode sizes, R_N's length
-MIR_W, MIR_L = 0.5, 8     # mirror unit, standard Vt: L = 8 for output resistance (IRAMP's node moves with VDD)
+MIR_W, MIR_L = 1, 16   # mirror unit, standard Vt: L = 8 for output resistance (IRAMP's node moves with VDD)
 MIR = "sky130_fd_pr__nfet_01v8"   # standard Vt: less drain-induced change of current than lvt (below)
 CAS_W, CAS_L = 1, 4       # cascode unit, lvt: L = 4 for its own output resistance
 RN_L = 14                 # R_N, res_high_po 0.35 wide: I_REF * R_N about 0.1 V, A above B
-N_D, N_F = 800, 768       # mirror diode units, always-on output units (code 32: N_F + 32 = N_D)
-FOL_W, FOL_L = 8, 1   # input followers
-FS_W, FS_L = 4, 4         # followers' current sources
-PAIR_W, PAIR_L = 8, 4     # stage-1 pair
-LOAD_W, LOAD_L = 1, 2     # stage-1 mirror load
-MP_W, MP_L = 10.8, 4      # MP0 and its copy MP1
+N_D, N_F = 512, 480   # mirror diode units, always-on output units (code 32: N_F + 32 = N_D)
+FOL_W, FOL_L = 32, 4   # input followers
+FS_W, FS_L = 8, 8   # followers' current sources
+PAIR_W, PAIR_L = 16, 8   # stage-1 pair
+LOAD_W, LOAD_L = 4, 8   # stage-1 mirror load
+MP_W, MP_L = 21.6, 8   # MP0 and its copy MP1
 
 # devices
 UNIT = "sky130_fd_pr__pfet_01v8 w=2 l=12"          # array unit (matching)
