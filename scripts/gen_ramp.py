@@ -240,8 +240,8 @@ def vtoi_servo():
 {fet('mp1c', 'A', 'O1', 'VDD', 'VDD', 'sky130_fd_pr__pfet_01v8_lvt', MP_W, MP_L)}
 * compensation: Cc 3 pF (MIM 38.6 x 38.6 um) in series with Rz about 20 kohm (zero in the left half
 * plane: Rz > 1/gm(MP0), about 10 kohm)
-xcc S CZ sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
-xrz CZ O1 VSS sky130_fd_pr__res_high_po w=0.35 l=19.5
+xcc S CZ sky130_fd_pr__cap_mim_m3_1 w={CC_S} l={CC_S}
+xrz CZ O1 VSS sky130_fd_pr__res_high_po w=0.35 l={RZ_L}
 * MIM bottom-plate parasitic, estimate 10 % of Cc
 ccbp CZ VSS 0.3p
 * ---- R_S: {N_S} units in series, S to VSS ----""",
