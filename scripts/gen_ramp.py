@@ -31,6 +31,8 @@ FS_W, FS_L = 8, 8   # followers' current sources
 PAIR_W, PAIR_L = 16, 8   # stage-1 pair
 LOAD_W, LOAD_L = 4, 8   # stage-1 mirror load
 MP_W, MP_L = 21.6, 8   # MP0 and its copy MP1
+CC_S = 38.6               # Miller capacitor, MIM side (um)
+RZ_L = 19.5               # its zero resistor, res_high_po 0.35 wide (um)
 
 # devices
 UNIT = "sky130_fd_pr__pfet_01v8 w=2 l=12"          # array unit (matching)
