@@ -26,12 +26,12 @@ MIR = "sky130_fd_pr__nfet_01v8"   # standard Vt: less drain-induced change of cu
 CAS_W, CAS_L = 1, 4       # cascode unit, lvt: L = 4 for its own output resistance
 RN_L = 14                 # R_N, res_high_po 0.35 wide: I_REF * R_N about 0.1 V, A above B
 N_D, N_F = 512, 480   # mirror diode units, always-on output units (code 32: N_F + 32 = N_D)
-FOL_W, FOL_L = 32, 4   # input followers
-FS_W, FS_L = 8, 8   # followers' current sources
+FOL_W, FOL_L = 64, 8       # input followers
+FS_W, FS_L = 16, 16        # followers' current sources
 PAIR_W, PAIR_L = 16, 8   # stage-1 pair
 LOAD_W, LOAD_L = 4, 8   # stage-1 mirror load
 MP_W, MP_L = 21.6, 8   # MP0 and its copy MP1
-CC_S = 38.6               # Miller capacitor, MIM side (um)
+CC_S = 45                 # Miller capacitor, MIM side (um)
 RZ_L = 19.5               # its zero resistor, res_high_po 0.35 wide (um)
 
 # devices
