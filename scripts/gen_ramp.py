@@ -30,8 +30,8 @@ FOL_W, FOL_L = 64, 8       # input followers
 FS_W, FS_L = 16, 16        # followers' current sources
 PAIR_W, PAIR_L = 16, 8   # stage-1 pair
 LOAD_W, LOAD_L = 4, 8   # stage-1 mirror load
-MP_W, MP_L = 21.6, 8   # MP0 and its copy MP1
-CC_S = 45                 # Miller capacitor, MIM side (um)
+MP_W, MP_L = 32.4, 12      # MP0 and its copy MP1
+CC_S = 50                 # Miller capacitor, MIM side (um)
 RZ_L = 19.5               # its zero resistor, res_high_po 0.35 wide (um)
 
 # devices
