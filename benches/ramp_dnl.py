@@ -26,6 +26,10 @@ code k (0..1022) is divided by that ramp's own average step ((last - first)/1023
 minus 1. dnl_lsb is the worst |DNL| of the three. swing_mismatch_pct = 100 |sP - sN| / mean(sP, sN),
 with sP = P(1023) - P(0) and sN = N(0) - N(1023), at RAMP_P, RAMP_N; the same at RP, RN is printed
 as array_swing_mismatch_pct.
+fs_gain_pct = 100 ((sP + sN) / (2 * 1023 * STEP) - 1) at RAMP_P, RAMP_N: the generator's untrimmed
+full-scale gain (trim code 32) against the design's step STEP = VREF * N_L / (N_S * M_REF)
+(scripts/gen_ramp.py), so that a mismatch run prints each sample's gain before the trim (review R26);
+positive when the ramps span more than the design's.
 --compare prints dnl_agree_lsb: the largest |DNL_A(k) - DNL_B(k)| over every step k of P, N and
 P - N, with the step and the ramp where it is taken, and each file's dnl_lsb.
 Exits non-zero with a message if a file is missing, short, garbled, not exactly codes 0..1023 or,
@@ -34,6 +38,9 @@ for a transient, without both holds.
 import math
 import os
 import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "scripts"))
+from gen_ramp import STEP  # noqa: E402  the design's bottom-plate step at trim code 32 (V)
 
 NCODES = 1024
 HOLD_MIN = 10
@@ -166,6 +173,11 @@ def load(path, tran):
     return rp, rn, (first[ip], last[ip], first[inn], last[inn])
 
 
+def fs_gain_pct(sp, sn):
+    """The full-scale gain in % against the design's: the mean of the two swings against 1023 steps."""
+    return 100.0 * ((sp + sn) / (2.0 * (NCODES - 1) * STEP) - 1.0)
+
+
 def column_name(names, name):
     if name not in names:
         fail("no column %s (columns: %s)" % (name, " ".join(names)))
@@ -184,6 +196,7 @@ def report(path, tran):
     print("swing_p_mv = %.6g" % (1000 * sp))
     print("swing_n_mv = %.6g" % (1000 * sn))
     print("step_p_uv = %.6g" % (1e6 * sp / 1023))
+    print("fs_gain_pct = %.6g" % fs_gain_pct(sp, sn))
     print("array_swing_mismatch_pct = %.6g" % arr["mism"])
     print("array_step_p_uv = %.6g" % (1e6 * arr["swing_p"] / 1023))
     print("ramp_p_code0_mv = %.6g" % (1000 * bp0))

@@ -119,3 +119,24 @@ def test_compare_fails_on_a_bad_run(b):
     r = compare(case_file("ideal"), os.path.join(CASES, b))
     assert r.returncode != 0
     assert "dnl_agree_lsb" not in r.stdout
+
+
+@pytest.mark.parametrize("case,args", [("ideal", ()), ("tran_ideal", ("--tran",))])
+def test_full_scale_gain_against_the_design_step(case, args):
+    # the cases step 495.7 uV a code on each ramp; the design's step is STEP (scripts/gen_ramp.py)
+    sys.path.insert(0, os.path.join(ROOT, "scripts"))
+    from gen_ramp import STEP
+    f = figures(case, *args)
+    assert f["fs_gain_pct"] == pytest.approx(100 * (495.7e-6 / STEP - 1), abs=2e-3)
+    assert -4.0 < f["fs_gain_pct"] < -3.0          # 495.7 against 513.0 uV: 3.4 % short
+
+
+@pytest.mark.parametrize("case", ["swing_p_large", "swing_n_large"])
+def test_full_scale_gain_is_the_mean_of_both_swings(case):
+    # one swing 2 % above the other: the gain is their mean, the same whichever ramp is the larger
+    sys.path.insert(0, os.path.join(ROOT, "scripts"))
+    from gen_ramp import STEP
+    f = figures(case)
+    mean = (f["swing_p_mv"] + f["swing_n_mv"]) / 2e3
+    assert f["fs_gain_pct"] == pytest.approx(100 * (mean / (1023 * STEP) - 1), abs=1e-3)
+    assert abs(f["swing_p_mv"] - f["swing_n_mv"]) / (mean * 1e3) > 0.019
