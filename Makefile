@@ -100,12 +100,17 @@ layout-plot: $(COLUMN_GDS)
 CROSS := benches/crossings.toml
 CROSS_CORNERS := ff_lowv_hot,ss_lowrc,ff_highrc
 
-.PHONY: crossings drift
+.PHONY: crossings drift gain-split
 crossings:
 	signoff sim $(CROSS) buffer servo switch comparator noise --corner $(CROSS_CORNERS) -j 2 --out build/crossings
 
 drift:
 	signoff sim $(CROSS) drift_ramp drift_column drift_lines --corner tt,ss,ff --at temp=0,85 -j 2 --out build/drift
+
+# the generator's untrimmed gain split by source, 30 fixed-seed samples at each locked corner (review
+# R26; benches/gain_split.sp, about 8 CPU-seconds a run)
+gain-split:
+	signoff sim $(CROSS) gain_split --corner tt,ss,ff --samples 30 -j 4 --out build/gain_split
 
 # The column's own sign-off (DRC, LVS, extraction, its resolve row at tt, ss, ff; a few minutes).
 .PHONY: signoff-column

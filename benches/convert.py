@@ -29,7 +29,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import channel as ch  # noqa: E402
+from gen_ramp import N_D, N_F  # noqa: E402  the servo's trim: IRAMP = I_REF * (N_F + code) / N_D
 
 TRIM_VDD, TRIM_TEMP = 1.8, 27
 TRIM_HALF = 32          # +-32-code windows for the two trim conversions (review R3)
@@ -124,11 +126,14 @@ def trim_conversions():
     return conversions((-0.45, 0.45), TRIM_HALF, TAIL)
 
 
-def trim(folder):
+def trim(folder, located=False):
+    """The trim task at 1.8 V, 27 C: prints and returns the trim code. With `located`, also the
+    located span at code 32 (from the top-plate differences, as the gain bench reads it)."""
     convs = trim_conversions()
-    text = ch.deck(header_at(TRIM_VDD, TRIM_TEMP, folder), env("SIGNOFF_NETLIST"), convs)
-    _, out = simulate("trim", text, folder, ch.sequence_hex(convs, None))
-    _, _, found = ch.read_log(out, convs)
+    text = ch.deck(header_at(TRIM_VDD, TRIM_TEMP, folder), env("SIGNOFF_NETLIST"), convs,
+                   extra_control=save_tops() if located else "")
+    run, out = simulate("trim", text, folder, ch.sequence_hex(convs, None))
+    _, runs, found = ch.read_log(out, convs)
     if found is None:
         raise ch.ChannelError("the trim task printed no TRIM record")
     print(f"trim_code = {found['code']}")
@@ -136,7 +141,28 @@ def trim(folder):
     if found["miss"]:
         raise ch.ChannelError(f"trim miss ({found['why']}): codes {found['lo']} and {found['hi']}, "
                               f"formula code {found['code']}")
+    if located:
+        cross = located_crossings(run, convs, runs)
+        return found["code"], found["span"], cross[1] - cross[0]
     return found["code"]
+
+
+def trim_split(code_span, located_span, code):
+    """Review R27: what the trim leaves of the gain error, in %, split by cause, from the trim run at
+    code 32 (its span from two codes, and the same span located from the top-plate differences) and
+    the code that the trim found:
+      quant_pct      the two codes' span against the located one: L/S - 1
+      round_pct      the formula's rounding: (N_F + c_S)/(N_F + c) - 1, c_S the unrounded code
+      predicted_pct  what ideal trim steps leave: L * N_D / ((N_F + c) * 921.6) - 1 (about the sum)
+    The measured error after the trim, less predicted_pct, is what the trim's step at that code (the
+    servo's mismatch) and the runs' own differences add."""
+    if code_span <= 0 or located_span <= 0:
+        raise ch.ChannelError(f"a span must be positive (codes {code_span}, located {located_span})")
+    ideal = 0.9 / ch.LSB
+    unrounded = N_D * code_span / ideal - N_F          # c_S: N_F + c_S = N_D * S / 921.6
+    return {"quant_pct": 100.0 * (located_span / code_span - 1.0),
+            "round_pct": 100.0 * ((N_F + unrounded) / (N_F + code) - 1.0),
+            "predicted_pct": 100.0 * (located_span * N_D / ((N_F + code) * ideal) - 1.0)}
 
 
 def save_tops():
@@ -152,6 +178,17 @@ def diffs_at_strobes(run, convs, runs):
     return reads
 
 
+def located_crossings(run, convs, runs):
+    """Each conversion's located crossing from the top-plate differences read before its counted
+    strobes (only codes after the blanked three carry settled, counted readings; review R11)."""
+    reads = diffs_at_strobes(run, convs, runs)
+    cross = []
+    for k, conv in enumerate(convs):
+        pairs = [(c, d) for c, d in reads[k] if c >= conv.preset + 3]
+        cross.append(ch.crossing_code([c for c, _ in pairs], [d for _, d in pairs])[0])
+    return cross
+
+
 def held_run(folder, name, inputs, code, tail):
     """Convert `inputs` with the trim held at `code`, each in a +-12-code window ended `tail` codes
     after its hit; returns the conversions, their (code, hit) and, for each, the located crossing
@@ -160,13 +197,7 @@ def held_run(folder, name, inputs, code, tail):
     text = ch.deck(env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), convs, trim_code=code, extra_control=save_tops())
     run, out = simulate(name, text, folder, ch.sequence_hex(convs, code))
     codes, runs, _ = ch.read_log(out, convs)
-    reads = diffs_at_strobes(run, convs, runs)
-    # only codes after the blanked three carry settled, counted readings
-    cross = []
-    for k, conv in enumerate(convs):
-        pairs = [(c, d) for c, d in reads[k] if c >= conv.preset + 3]
-        cross.append(ch.crossing_code([c for c, _ in pairs], [d for _, d in pairs])[0])
-    return convs, codes, cross
+    return convs, codes, located_crossings(run, convs, runs)
 
 
 def gain(folder):
@@ -181,16 +212,23 @@ def gain(folder):
 
 def trim_mismatch(folder):
     """Outside CI (make trim-mismatch): on one mismatch sample at the corner, the trim, then 0 and
-    +-0.45 V with it held: the trim code, the gain error from located crossings, and the +-0.45 V
-    errors after subtracting the zero-input code."""
-    code = trim(folder)
+    +-0.45 V with it held: the trim code, the gain error from located crossings, the +-0.45 V
+    errors after subtracting the zero-input code, and the gain error's split by cause (review R27:
+    trim_split; step_pct is the measured error less what ideal trim steps leave)."""
+    code, code_span, located_span = trim(folder, located=True)
     inputs = [0.0, -0.45, 0.45]
     _, codes, cross = held_run(folder, "held", inputs, code, GAIN_TAIL)
     errors = ch.input_errors(inputs, [c for c, _ in codes])
     for v, (c, _) in zip(inputs, codes):
         print(f"code_{'m' if v < 0 else 'p'}{abs(v) * 1000:04.0f} = {c}")
-    print(f"error_pct = {ch.gain_error_pct(cross[1], cross[2], -0.45, 0.45):.4f}")
+    error = ch.gain_error_pct(cross[1], cross[2], -0.45, 0.45)
+    split = trim_split(code_span, located_span, code)
+    print(f"error_pct = {error:.4f}")
     print(f"fs_error_lsb = {ch.worst(errors, [-0.45, 0.45]):.3f}")
+    print(f"span_located_32 = {located_span:.3f}")
+    for name, value in split.items():
+        print(f"{name} = {value:.4f}")
+    print(f"step_pct = {error - split['predicted_pct']:.4f}")
 
 
 def full_length(folder):

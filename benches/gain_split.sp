@@ -1,7 +1,22 @@
-* split of the generator's full-scale gain by source, one mismatch sample (scratch)
+* gain_split: the ramp generator's untrimmed full-scale gain split by source (review R26), one
+* mismatch sample a run: `make gain-split` runs it at tt, ss and ff with 30 fixed-seed samples
+* (benches/crossings.toml; outside CI, its figures recorded in docs/notes/ramp.md).
+* The servo (trim code 32) sinks IRAMP from the array; the array's inputs all low (code 0), then all
+* high (code 1023), each solved as an operating point. Buffers are left out: they add no step.
+* Figures, in % (each 0 for the design's ideal ratios):
+*   gain_pct    the differential full-scale swing at RP, RN, (RP - RN)(1023) - (RP - RN)(0), against
+*               2 * 1023 design steps, VREF * N_L / (N_S * M_REF) = 0.5 * 3 / (86 * 34) V
+*   opamp_pct   V(S) / VREF - 1: the op-amp's offset, on VREF
+*   mp_pct      I(MP1) / I(MP0) - 1: the copy outside the loop
+*   mir_pct     IRAMP / I(MP1) - 1: the output mirror's ratio at code 32 (480 + 32 : 512)
+*   arr_pct     the current that the 1023 units steer, against 1023/34 of IRAMP: the array against
+*               its 34-unit reference diode
+*   rl_pct      R_L (the mean of the pair, from its swing and current) against 3/86 of R_S
+* gain_pct is about the sum of the other five. VREF is ideal here (the bench's source).
 vdd vdd 0 {vdd}
 ib vdd ib 10u
 vref vref 0 0.5
+* trim code 32: TRIM5 high, the rest low
 vtr0 trim0 0 0
 vtr1 trim1 0 0
 vtr2 trim2 0 0
@@ -9,7 +24,9 @@ vtr3 trim3 0 0
 vtr4 trim4 0 0
 vtr5 trim5 0 {vdd}
 xs vdd 0 ib vref trim0 trim1 trim2 trim3 trim4 trim5 iramps vtoi_servo
+* IRAMP's current, servo to array
 vmi iramp iramps 0
+* every T and B input on one node: 0 V is code 0, vdd is code 1023
 vt tall 0 0
 xa vdd 0 iramp tall tall tall tall tall tall tall tall tall tall tall tall tall tall tall tall tall
 + tall tall tall tall tall tall tall tall tall tall tall tall tall tall tall tall tall tall tall
@@ -28,29 +45,11 @@ let i1 = @m.xs.xloop.xmp1c.msky130_fd_pr__pfet_01v8_lvt[id]
 let ir = i(vmi)
 let rp0 = v(rp)
 let rn0 = v(rn)
+* the current into each load, through its last resistor unit (to VSS)
 let irp0 = @r.xa.xrlp3.rbody[i]
 let irn0 = @r.xa.xrln3.rbody[i]
-let h_xmpb = 1000*(abs(@m.xs.xloop.xmpb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xs.xloop.xmpb.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-echo "h_xmpb = $&h_xmpb"
-let h_xmpfs1 = 1000*(abs(@m.xs.xloop.xmpfs1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xs.xloop.xmpfs1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-echo "h_xmpfs1 = $&h_xmpfs1"
-let h_xmpf1 = 1000*(abs(@m.xs.xloop.xmpf1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xs.xloop.xmpf1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-echo "h_xmpf1 = $&h_xmpf1"
-let h_xmnt = 1000*(abs(@m.xs.xloop.xmnt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xs.xloop.xmnt.msky130_fd_pr__nfet_01v8[vdsat]))
-echo "h_xmnt = $&h_xmnt"
-let h_xmn1 = 1000*(abs(@m.xs.xloop.xmn1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xs.xloop.xmn1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-echo "h_xmn1 = $&h_xmn1"
-let h_xmn2 = 1000*(abs(@m.xs.xloop.xmn2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xs.xloop.xmn2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-echo "h_xmn2 = $&h_xmn2"
-let h_xmp3 = 1000*(abs(@m.xs.xloop.xmp3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xs.xloop.xmp3.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-echo "h_xmp3 = $&h_xmp3"
-let h_xmp4 = 1000*(abs(@m.xs.xloop.xmp4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xs.xloop.xmp4.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-echo "h_xmp4 = $&h_xmp4"
-let h_xmp0 = 1000*(abs(@m.xs.xloop.xmp0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xs.xloop.xmp0.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-echo "h_xmp0 = $&h_xmp0"
-let h_xmp1c = 1000*(abs(@m.xs.xloop.xmp1c.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xs.xloop.xmp1c.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-echo "h_xmp1c = $&h_xmp1c"
-alter vt dc = 1.8
+let vv = v(vdd)
+alter vt dc = vv
 op
 let rp1 = v(rp)
 let rn1 = v(rn)
@@ -68,13 +67,11 @@ let arr_pct = 100 * ((dip + din) / 2 / (abs(op1.ir) * 1023 / 34) - 1)
 let rlp = (rp1 - op1.rp0) / dip
 let rln = (op1.rn0 - rn1) / din
 let rl_pct = 100 * ((rlp + rln) / 2 / (rs * 3 / 86) - 1)
-let bal_pct = 100 * (dip / din - 1)
 echo "gain_pct = $&gain_pct"
 echo "opamp_pct = $&opamp_pct"
 echo "mp_pct = $&mp_pct"
 echo "mir_pct = $&mir_pct"
 echo "arr_pct = $&arr_pct"
 echo "rl_pct = $&rl_pct"
-echo "bal_pct = $&bal_pct"
 .endc
 .end

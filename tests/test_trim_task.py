@@ -47,19 +47,21 @@ def trim(bench, folder, gain_ppm, sequence=SEQUENCE):
 def test_no_gain_error_keeps_the_nominal_code(bench, tmp_path):
     found = trim(bench, tmp_path, 0)
     assert (found["lo"], found["hi"], found["span"]) == (52, 973, 921)
-    # (921 - 921.6) / 1.152 = -0.52: one code down
-    assert found["code"] == 31 and not found["miss"]
+    # (921 - 921.6) / 1.8 = -0.33: code 32 (one code is 1/512 of the current, 1.8 codes of span)
+    assert found["code"] == 32 and not found["miss"]
 
 
-@pytest.mark.parametrize("gain_ppm, code", [(30000, 56), (-30000, 7)])
+@pytest.mark.parametrize("gain_ppm, code", [(30000, 47), (-30000, 16)])
 def test_three_percent_each_way(bench, tmp_path, gain_ppm, code):
-    # ramps stepping 3 % too small need 3 % more current: +24 codes of 0.125 %; and the reverse
+    # ramps stepping 3 % too small need 3 % more current: +15 codes of 1/512 (span 949:
+    # (949 - 921.6) / 1.8 = 15.2); 3 % too large, span 893: -16 codes
     found = trim(bench, tmp_path, gain_ppm)
     assert found["code"] == code and not found["miss"]
 
 
-@pytest.mark.parametrize("gain_ppm, code", [(50000, 71), (-50000, -8)])
-def test_five_percent_each_way_is_a_listed_miss_never_clamped(bench, tmp_path, gain_ppm, code):
+@pytest.mark.parametrize("gain_ppm, code", [(66000, 66), (-66000, -2)])
+def test_six_point_six_percent_each_way_is_a_listed_miss_never_clamped(bench, tmp_path, gain_ppm, code):
+    # beyond the trim's range (+6.05 / -6.25 %) but inside the +-32-code windows (about +-6.9 %)
     found = trim(bench, tmp_path, gain_ppm)
     assert found["miss"] and found["why"] == "out-of-range"
     assert found["code"] == code             # the formula's code is reported as it is
