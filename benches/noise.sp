@@ -60,7 +60,8 @@
 * The columns are the drawn one as signoff supplies it (extracted); the bench reaches their top
 * plates and preamp outputs by hierarchical name (xcol.topp), which ngspice's flattening of the
 * subcircuit joins to the column's own nets.
-* CPU: about 1.2 minutes a run (tt, one thread; six .noise and five .ac analyses, four resets).
+* CPU: about 1.7 to 2.3 minutes a run, one thread (six .noise and five .ac analyses, four resets;
+* docs/notes/noise_sampled.md).
 .include spice/column.sp
 .include spice/column_load.sp
 .include spice/ramp_gen.sp
