@@ -23,13 +23,15 @@ I_UNIT = VREF / (N_S * R_U) / M_REF     # unit current at tt (A)
 # the servo's NMOS output mirror (review R16) and trim (reviews R1, R26): unit and cascode sizes,
 # R_N's length, the unit counts. IRAMP = I_REF * (N_F + code) / N_D: code 32 gives I_REF, one code
 # is 1/N_D of it.
-MIR_W, MIR_L = 1, 16      # mirror unit, standard Vt: L for output resistance (IRAMP's node moves with
-                          # VDD), area 16 um2 for matching (sigma of the 480 : 512 ratio 0.14 %, review R26)
+MIR_W, MIR_L = 0.75, 16   # mirror unit, standard Vt: L for output resistance (IRAMP's node moves with
+                          # VDD), area 12 um2 for matching (sigma of the 608 : 640 ratio 0.13 %, review R26)
 MIR = "sky130_fd_pr__nfet_01v8"   # standard Vt: less drain-induced change of current than lvt (below)
 CAS_W, CAS_L = 1, 4       # cascode unit, lvt: L = 4 for its own output resistance
 RN_L = 14                 # R_N, res_high_po 0.35 wide: I_REF * R_N about 0.1 V, A above B
-N_D, N_F = 512, 480       # diode units, always-on output units (N_F + 32 = N_D): a code is 1/512,
-                          # 0.195 %, and codes 0 to 63 span x0.9375 to x1.0605 (review R26)
+N_D, N_F = 640, 608       # diode units, always-on output units (N_F + 32 = N_D): a code is 1/640,
+                          # 0.156 %, and codes 0 to 63 span x0.95 to x1.048 (review R26): a code
+                          # small enough that the trim's rounding (half a code) leaves the gain
+                          # rows their margin, the range wide enough for +-4 sigma of 0.8 %
 TRIM_STEP = 1.0 / N_D     # one trim code, as a fraction of I_REF
 
 # the servo's op-amp and stage 2: sizes for matching (review R26). The op-amp's offset lands on VREF
@@ -124,8 +126,9 @@ def ramp_array():
 * switches' charge), so a code needs about (LSB/2) * 1.05 on each line. With 89 units (495.7 uV) and
 * the ramp lines' capacitors, the convert bench's trim at tt, 1.8 V, 27 C found code 61 of the former
 * 800-unit trim, i.e. a step of 495.7 uV * (768 + 61)/800 = 513.7 uV (docs/notes/sampling.md); {N_S} units
-* give {STEP * 1e6:.1f} uV, about 0.1 % under it. One unit of R_S moves the step by about 1.2 % (6 trim codes
-* of {100 * TRIM_STEP:.3f} %); the trim takes the rest. Resistor value and process drop out; only unit counts and the mirror ratio remain.
+* give {STEP * 1e6:.1f} uV, about 0.1 % under it. One unit of R_S moves the step by about 1.2 % (8 trim codes
+* of {100 * TRIM_STEP:.3f} %); the trim takes the rest. Resistor value and process drop out; only unit
+* counts and the mirror ratio remain.
 * Pedestal: 0.1 V / step = {0.1 / STEP:.1f} units, built as {N_PED} units ({N_PED * STEP:.4f} V).
 * Unit current: about {I_UNIT * 1e9:.0f} nA at tt (0.5 V / ({N_S} * {R_U} ohm) / {M_REF}).
 *
@@ -201,16 +204,14 @@ def vtoi_servo():
 * unit, res_high_po w={RU_W} l={RU_L}); IRAMP = (VREF/R_S) * ({N_F} + code)/{N_D} = I_REF * ({N_F / N_D:g} + code/{N_D}),
 * code = TRIM5..TRIM0, 32 nominal, sunk out of the array's reference diode. One code is {100 * TRIM_STEP:.4f} % of I_REF;
 * codes 0 to 63 span x{N_F / N_D:.4f} to x{(N_F + 63) / N_D:.4f} about code 32 (review R26: +-4 sigma of the
-* generator's untrimmed gain, 1 % at most by review R26's row, from a trim code anywhere in review R1's
-* 20 to 41).
+* generator's untrimmed gain, 0.8 % at most by review R26's row, from a trim code anywhere in review
+* R1's 20 to 41).
 *
 * Matching (review R26): the servo's mismatch moves the ramp current one for one, and three parts of
 * it lie outside any loop: the op-amp's offset (on VREF, 0.5 V), MP1 against MP0, and the output
 * mirror's ratio. With the former sizes (followers 8/1, pair 8/4, load 1/2, MP0/MP1 10.8/4, mirror
 * units 0.5/8 in 800 : 768) they gave sigma 1.28, 1.03 and 0.29 % of the ramp current, the generator's
-* untrimmed gain sigma 1.82 % over 30 samples at tt; with these sizes 0.23, 0.34 and 0.14 %, and the
-* gain 0.53 % (tt), 0.60 % (ss), 0.46 % (ff); the array against its reference (0.22 %) and R_L
-* against R_S (0.13 %) are the rest (`make gain-split`, benches/gain_split.sp, 30 samples a corner,
+* untrimmed gain sigma 1.82 % over 30 samples at tt; with these sizes GS_FIGURES (`make gain-split`, benches/gain_split.sp, 30 samples a corner,
 * schematic; docs/notes/ramp.md).
 *
 * Op-amp: the inputs (FB and VREF, at 0.5 V) go through matched lvt PMOS source followers (up by

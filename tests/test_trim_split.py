@@ -1,21 +1,21 @@
 """Tests of the trim's split by cause (benches/convert.py trim_split, review R27): known answers
-for the servo's trim IRAMP = I_REF * (480 + code) / 512."""
+for the servo's trim IRAMP = I_REF * (608 + code) / 640."""
 import pytest
 
 import channel as ch
 import convert
 
 
-def test_the_design_trim_is_480_of_512():
-    assert (convert.N_F, convert.N_D) == (480, 512)
+def test_the_design_trim_is_608_of_640():
+    assert (convert.N_F, convert.N_D) == (608, 640)
 
 
 def test_an_exact_span_leaves_only_the_rounding():
-    # span 928 codes at code 32: c_S = 512 * 928 / 921.6 - 480 = 35.556, rounded to 36
+    # span 928 codes at code 32: c_S = 640 * 928 / 921.6 - 608 = 36.444, rounded to 36
     s = convert.trim_split(928, 928.0, 36)
     assert s["quant_pct"] == pytest.approx(0.0, abs=1e-9)
-    assert s["round_pct"] == pytest.approx(100 * (512 * 928 / 921.6 / 516 - 1), abs=1e-6)
-    assert s["round_pct"] == pytest.approx(-0.0861, abs=1e-4)
+    assert s["round_pct"] == pytest.approx(100 * (640 * 928 / 921.6 / 644 - 1), abs=1e-6)
+    assert s["round_pct"] == pytest.approx(+0.0690, abs=1e-4)
     assert s["predicted_pct"] == pytest.approx(s["round_pct"], abs=1e-9)
 
 
@@ -36,12 +36,12 @@ def test_a_nominal_trim_leaves_nothing():
     assert all(abs(v) < 1e-9 for v in s.values())
 
 
-def test_one_code_of_trim_is_one_512th():
-    # the same exact span with the code one higher than the formula's: about 1/512 of gain less
+def test_one_code_of_trim_is_one_640th():
+    # the same exact span with the code one higher than the formula's: about 1/640 of gain less
     a = convert.trim_split(928, 928.0, 36)
     b = convert.trim_split(928, 928.0, 37)
-    assert a["predicted_pct"] - b["predicted_pct"] == pytest.approx(100 * 512 * 928 / 921.6 * (1 / 516 - 1 / 517), rel=1e-9)
-    assert a["predicted_pct"] - b["predicted_pct"] == pytest.approx(100 / 512, rel=0.02)
+    assert a["predicted_pct"] - b["predicted_pct"] == pytest.approx(100 * 640 * 928 / 921.6 * (1 / 644 - 1 / 645), rel=1e-9)
+    assert a["predicted_pct"] - b["predicted_pct"] == pytest.approx(100 / 640, rel=0.02)
 
 
 @pytest.mark.parametrize("code_span, located", [(0, 921.0), (921, 0.0), (-5, 921.0)])
