@@ -143,8 +143,11 @@ def check_power_sums(f):
         assert f[f"input_mv_c{k}"] == pytest.approx(math.sqrt(
             f["ktc_mv"] ** 2 + f["preamp_mv"] ** 2 + f["ramps_sampled_mv"] ** 2
             + f[f"ramps_decision_mv_c{k}"] ** 2), rel=1e-4)
-    worst = max(CODES, key=lambda k: f[f"input_mv_c{k}"])
-    assert f["worst_code"] == worst
+    # the worst code's total is the largest printed one; totals equal within the printing's six
+    # digits (codes 16 and 1007 on the real generator, whose halves are symmetric) may go either way
+    worst = int(f["worst_code"])
+    assert worst in CODES
+    assert f[f"input_mv_c{worst}"] >= max(f[f"input_mv_c{k}"] for k in CODES) * (1 - 1e-5)
     assert f["input_mv"] == pytest.approx(f[f"input_mv_c{worst}"], rel=1e-6)
     assert f["ramps_mv"] == pytest.approx(
         math.hypot(f["ramps_sampled_mv"], f[f"ramps_decision_mv_c{worst}"]), rel=1e-4)
