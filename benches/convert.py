@@ -38,6 +38,10 @@ TRIM_HALF = 32          # +-32-code windows for the two trim conversions (review
 HALF = 12               # +-12-code windows for the other conversions (architecture: at least +-12)
 TAIL = 4                # codes run after a hit (the least that lets the logic move the next input)
 GAIN_TAIL = 8           # the gain bench's line through the top-plate differences spans both sides
+# make trim-mismatch: under mismatch the comparator's offset (sigma about 2.7 LSB) puts the located
+# crossing up to about 11 codes after the hit, and the line through the differences must reach it
+# (a tail of 4 left a sample's crossing 5 codes after its window); 15 is the most a word holds
+MISMATCH_TAIL = 15
 EIGHT = [-0.4, 0.4, -0.3, 0.3, -0.2, 0.2, -0.1, 0.1]
 # the convert bench's three runs, each led by the zero input
 CONVERT_RUNS = ([0.0, -0.4, 0.4, -0.3, 0.3], [0.0, -0.2, 0.2, -0.1, 0.1], [0.0, -0.45, 0.45, -0.49])
@@ -121,15 +125,15 @@ def conversions(inputs, half, tail):
     return [ch.Conversion(v, *ch.window_for(ideal_code(v), half), tail) for v in inputs]
 
 
-def trim_conversions():
+def trim_conversions(tail=TAIL):
     """The trim task's two conversions, -0.45 V and +0.45 V, in +-32-code windows."""
-    return conversions((-0.45, 0.45), TRIM_HALF, TAIL)
+    return conversions((-0.45, 0.45), TRIM_HALF, tail)
 
 
 def trim(folder, located=False):
     """The trim task at 1.8 V, 27 C: prints and returns the trim code. With `located`, also the
     located span at code 32 (from the top-plate differences, as the gain bench reads it)."""
-    convs = trim_conversions()
+    convs = trim_conversions(MISMATCH_TAIL if located else TAIL)
     text = ch.deck(header_at(TRIM_VDD, TRIM_TEMP, folder), env("SIGNOFF_NETLIST"), convs,
                    extra_control=save_tops() if located else "")
     run, out = simulate("trim", text, folder, ch.sequence_hex(convs, None))
@@ -217,7 +221,7 @@ def trim_mismatch(folder):
     trim_split; step_pct is the measured error less what ideal trim steps leave)."""
     code, code_span, located_span = trim(folder, located=True)
     inputs = [0.0, -0.45, 0.45]
-    _, codes, cross = held_run(folder, "held", inputs, code, GAIN_TAIL)
+    _, codes, cross = held_run(folder, "held", inputs, code, MISMATCH_TAIL)
     errors = ch.input_errors(inputs, [c for c, _ in codes])
     for v, (c, _) in zip(inputs, codes):
         print(f"code_{'m' if v < 0 else 'p'}{abs(v) * 1000:04.0f} = {c}")
