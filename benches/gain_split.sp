@@ -8,7 +8,7 @@
 *               2 * 1023 design steps, VREF * N_L / (N_S * M_REF) = 0.5 * 3 / (86 * 34) V
 *   opamp_pct   V(S) / VREF - 1: the op-amp's offset, on VREF
 *   mp_pct      I(MP1) / I(MP0) - 1: the copy outside the loop
-*   mir_pct     IRAMP / I(MP1) - 1: the output mirror's ratio at code 32 (608 + 32 : 640)
+*   mir_pct     IRAMP / I(MP1) - 1: the output mirror's ratio at code 32 (768 + 32 : 800)
 *   arr_pct     the current that the 1023 units steer, against 1023/34 of IRAMP: the array against
 *               its 34-unit reference diode
 *   rl_pct      R_L (the mean of the pair, from its swing and current) against 3/86 of R_S

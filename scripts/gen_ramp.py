@@ -23,15 +23,15 @@ I_UNIT = VREF / (N_S * R_U) / M_REF     # unit current at tt (A)
 # the servo's NMOS output mirror (review R16) and trim (reviews R1, R26): unit and cascode sizes,
 # R_N's length, the unit counts. IRAMP = I_REF * (N_F + code) / N_D: code 32 gives I_REF, one code
 # is 1/N_D of it.
-MIR_W, MIR_L = 0.75, 16   # mirror unit, standard Vt: L for output resistance (IRAMP's node moves with
-                          # VDD), area 12 um2 for matching (sigma of the 608 : 640 ratio 0.13 %, review R26)
+MIR_W, MIR_L = 0.5, 16    # mirror unit, standard Vt: L for output resistance (IRAMP's node moves with
+                          # VDD), area 8 um2 for matching (sigma of the 768 : 800 ratio 0.20 %, review R26)
 MIR = "sky130_fd_pr__nfet_01v8"   # standard Vt: less drain-induced change of current than lvt (below)
 CAS_W, CAS_L = 1, 4       # cascode unit, lvt: L = 4 for its own output resistance
 RN_L = 14                 # R_N, res_high_po 0.35 wide: I_REF * R_N about 0.1 V, A above B
-N_D, N_F = 640, 608       # diode units, always-on output units (N_F + 32 = N_D): a code is 1/640,
-                          # 0.156 %, and codes 0 to 63 span x0.95 to x1.048 (review R26): a code
+N_D, N_F = 800, 768       # diode units, always-on output units (N_F + 32 = N_D): a code is 1/800,
+                          # 0.125 %, and codes 0 to 63 span x0.96 to x1.039 (review R26): a code
                           # small enough that the trim's rounding (half a code) leaves the gain
-                          # rows their margin, the range wide enough for +-4 sigma of 0.8 %
+                          # rows their margin; the range holds +-4 sigma of 0.65 % (review R1)
 TRIM_STEP = 1.0 / N_D     # one trim code, as a fraction of I_REF
 
 # the servo's op-amp and stage 2: sizes for matching (review R26). The op-amp's offset lands on VREF
@@ -40,8 +40,8 @@ FOL_W, FOL_L = 64, 8      # input followers, lvt PMOS (W/L 8, weak inversion: a 
 FS_W, FS_L = 16, 16       # the followers' current sources, lvt PMOS (W/L 1, a low Vdsat)
 PAIR_W, PAIR_L = 16, 8    # stage-1 pair, lvt NMOS (W/L 2, weak inversion)
 LOAD_W, LOAD_L = 4, 8     # stage-1 mirror load, lvt PMOS (W/L 0.5 at 1.25 uA)
-MP_W, MP_L = 32.4, 12     # MP0 and its copy MP1, lvt PMOS: W/L 2.7, the load's density at I_REF
-CC_S = 50                 # Miller capacitor Cc, MIM side (um): about 5 pF
+MP_W, MP_L = 43.2, 16     # MP0 and its copy MP1, lvt PMOS: W/L 2.7, the load's density at I_REF
+CC_S = 60                 # Miller capacitor Cc, MIM side (um): about 7.2 pF
 RZ_L = 19.5               # Cc's zero resistor, res_high_po 0.35 wide (um): about 20 kohm
 
 # devices
@@ -204,14 +204,16 @@ def vtoi_servo():
 * unit, res_high_po w={RU_W} l={RU_L}); IRAMP = (VREF/R_S) * ({N_F} + code)/{N_D} = I_REF * ({N_F / N_D:g} + code/{N_D}),
 * code = TRIM5..TRIM0, 32 nominal, sunk out of the array's reference diode. One code is {100 * TRIM_STEP:.4f} % of I_REF;
 * codes 0 to 63 span x{N_F / N_D:.4f} to x{(N_F + 63) / N_D:.4f} about code 32 (review R26: +-4 sigma of the
-* generator's untrimmed gain, 0.8 % at most by review R26's row, from a trim code anywhere in review
+* generator's untrimmed gain, 0.65 % at most by review R26's row, from a trim code anywhere in review
 * R1's 20 to 41).
 *
 * Matching (review R26): the servo's mismatch moves the ramp current one for one, and three parts of
 * it lie outside any loop: the op-amp's offset (on VREF, 0.5 V), MP1 against MP0, and the output
 * mirror's ratio. With the former sizes (followers 8/1, pair 8/4, load 1/2, MP0/MP1 10.8/4, mirror
 * units 0.5/8 in 800 : 768) they gave sigma 1.28, 1.03 and 0.29 % of the ramp current, the generator's
-* untrimmed gain sigma 1.82 % over 30 samples at tt; with these sizes GS_FIGURES (`make gain-split`, benches/gain_split.sp, 30 samples a corner,
+* untrimmed gain sigma 1.82 % over 30 samples at tt; with these sizes 0.23, 0.26 and 0.19 %, and the
+* gain 0.50 % (tt), 0.55 % (ss), 0.44 % (ff); the array against its reference (0.22 %) and R_L
+* against R_S (0.13 %) are the rest (`make gain-split`, benches/gain_split.sp, 30 samples a corner,
 * schematic; docs/notes/ramp.md).
 *
 * Op-amp: the inputs (FB and VREF, at 0.5 V) go through matched lvt PMOS source followers (up by
@@ -262,12 +264,13 @@ def vtoi_servo():
 * Area for matching (review R26): MP1 against MP0 is outside the loop. Length: MP1's drain sits at A,
 * MP0's at S (0.5 V), so the two see Vsd that differ by 0.15 to 0.2 V and their ratio moves with the
 * supply through their output resistance: MP1 / MP0 rose 0.058 % from 1.62 to 1.98 V at L = 2 and
-* 0.028 % at L = 4 (drift_ramp bench, tt, 0 C, A at 0.69 V); L = 12 was not run there ----
+* 0.028 % at L = 4 (drift_ramp bench, tt, 0 C, A at 0.69 V); L = 16 was not run there ----
 {fet('mp0', 'S', 'O1', 'VDD', 'VDD', 'sky130_fd_pr__pfet_01v8_lvt', MP_W, MP_L)}
 {fet('mp1c', 'A', 'O1', 'VDD', 'VDD', 'sky130_fd_pr__pfet_01v8_lvt', MP_W, MP_L)}
-* compensation: Cc about 5 pF (MIM {CC_S} x {CC_S} um) in series with Rz about 20 kohm (zero in the left
+* compensation: Cc about 7.2 pF (MIM {CC_S} x {CC_S} um) in series with Rz about 20 kohm (zero in the left
 * half plane: Rz > 1/gm(MP0), about 10 kohm). Cc from 3 pF: MP0's and MP1's larger gates on O1 lowered
-* the second pole, and 3 pF left 57 deg of phase margin at ff; 5 pF leaves about 62 (servo bench)
+* the second pole: with MP0/MP1 at 21.6/8, 3 pF left 57 deg of phase margin at ff; at 43.2/16,
+* 5 pF left 58 deg and 7.2 pF leaves about 64 (servo bench, tt, ss, ff)
 xcc S CZ sky130_fd_pr__cap_mim_m3_1 w={CC_S} l={CC_S}
 xrz CZ O1 VSS sky130_fd_pr__res_high_po w=0.35 l={RZ_L}
 * MIM bottom-plate parasitic, estimate 10 % of Cc
@@ -284,11 +287,12 @@ ccbp CZ VSS {0.1 * 2e-3 * CC_S * CC_S:.2g}p
 * with lvt 1/4 cascodes +0.13 % (the cascode held the units' drains within 3 mV, yet the lvt units'
 * current still moved 0.07 %: their drain-induced change does not fall with L in the kit's model;
 * lvt 1/8 cascodes changed nothing); standard-Vt 0.5/8 units (R_N 14 um) +0.054 %, the units' share
-* 0.03 %; the generator's full swing then moves +0.072 % (tt, 0 C). The 1/16 units (for matching)
-* were not run there.
+* 0.03 %; the generator's full swing then moves +0.072 % (tt, 0 C). The 0.5/16 units (for
+* matching) were not run there.
 * Gate area on B: {N_D + N_F + 63} units of {MIR_W*MIR_L:g} um2, about {(N_D + N_F + 63) * MIR_W * MIR_L * 8.4e-3:.0f} pF: a pole on B, outside the
 * servo's loop (MP1 feeds the diode open loop); it filters MP1's and the diode's noise, and sets most
-* of the start-up (about 8 us at ss against the row's 10; 4 us with the former 55 pF; servo bench).
+* of the start-up (about 7.7 us at ss against the row's 10; 4 us with the former 55 pF; 9.5 us with
+* 0.75/16 units; servo bench).
 * R_N: A sits I_REF * R_N (about 0.1 V) above B; the units' Vds is that plus Vgs(unit) - Vgs(cascode),
 * about 0.2 V (standard-Vt units under lvt cascodes), and the diode's own cascode keeps
 * Vgs(cascode) - I_REF * R_N (about 0.3 V)

@@ -28,7 +28,7 @@ def test_a_one_percent_higher_vref_reads_on_the_op_amp_and_the_gain(plain, tmp_p
     assert figures["mir_pct"] == pytest.approx(plain["mir_pct"], abs=0.005)
 
 
-def test_trim_code_33_reads_one_640th_on_the_mirror(plain, tmp_path):
+def test_trim_code_33_reads_one_800th_on_the_mirror(plain, tmp_path):
     figures, log = run_deck("gain_split.sp", tmp_path, [("vtr0 trim0 0 0", "vtr0 trim0 0 {vdd}")])
-    assert figures["mir_pct"] - plain["mir_pct"] == pytest.approx(100 / 640, abs=0.01), log[-1000:]
+    assert figures["mir_pct"] - plain["mir_pct"] == pytest.approx(100 / 800, abs=0.01), log[-1000:]
     assert figures["opamp_pct"] == pytest.approx(plain["opamp_pct"], abs=0.005)

@@ -47,22 +47,19 @@ def trim(bench, folder, gain_ppm, sequence=SEQUENCE):
 def test_no_gain_error_keeps_the_nominal_code(bench, tmp_path):
     found = trim(bench, tmp_path, 0)
     assert (found["lo"], found["hi"], found["span"]) == (52, 973, 921)
-    # (921 - 921.6) / 1.44 = -0.42: code 32 (one code is 1/640 of the current, 1.44 codes of span)
-    assert found["code"] == 32 and not found["miss"]
+    # (921 - 921.6) / 1.152 = -0.52: one code down
+    assert found["code"] == 31 and not found["miss"]
 
 
-@pytest.mark.parametrize("gain_ppm, code", [(30000, 51), (-30000, 12)])
+@pytest.mark.parametrize("gain_ppm, code", [(30000, 56), (-30000, 7)])
 def test_three_percent_each_way(bench, tmp_path, gain_ppm, code):
-    # ramps stepping 3 % too small need 3 % more current: +19 codes of 1/640 (span 949:
-    # (949 - 921.6) / 1.44 = 19.0); 3 % too large, span 893: -20 codes (-19.9)
+    # ramps stepping 3 % too small need 3 % more current: +24 codes of 0.125 %; and the reverse
     found = trim(bench, tmp_path, gain_ppm)
     assert found["code"] == code and not found["miss"]
 
 
-@pytest.mark.parametrize("gain_ppm, code", [(55000, 68), (-55000, -3)])
-def test_five_and_a_half_percent_each_way_is_a_listed_miss_never_clamped(bench, tmp_path, gain_ppm, code):
-    # beyond the trim's range (+4.8 / -5.0 %) but inside the +-32-code windows (about +-6.9 %):
-    # span 973, (973 - 921.6) / 1.44 = 35.7, code 68; span 871, -35.1, code -3
+@pytest.mark.parametrize("gain_ppm, code", [(50000, 71), (-50000, -8)])
+def test_five_percent_each_way_is_a_listed_miss_never_clamped(bench, tmp_path, gain_ppm, code):
     found = trim(bench, tmp_path, gain_ppm)
     assert found["miss"] and found["why"] == "out-of-range"
     assert found["code"] == code             # the formula's code is reported as it is
