@@ -275,28 +275,28 @@ corner for Newton in the array too.
 21. **The generator's untrimmed gain spread 1.9 % (sigma); the trim reached about 3 sigma.** The
     ramp bench's 16 samples at tt (clean-clone run of c140ce3, each sample's ramp_ends.txt) held a
     sigma of 1.92 % of the full-scale swing at trim code 32, and `make trim-mismatch` found trim
-    codes 27 to 56 over its 4 samples, against codes 0 to 63 of 0.125 % and nominal codes 26 to 40 at
-    the three corners. The ramp bench now prints each sample's untrimmed full-scale gain,
-    `fs_gain_pct` (benches/ramp_dnl.py: the mean of the two buffered swings against 1023 design
-    steps of VREF * N_L / (N_S * M_REF)), and row `review_r26_gain_sigma` holds its sigma over the 16
-    samples at 0.8 % at most.
+    codes 27 to 56 over its 4 samples, against codes 0 to 63 of 0.125 % (x0.96 to x1.039) and nominal
+    codes 26 to 40 at the three corners. The ramp bench now prints each sample's untrimmed
+    full-scale gain, `fs_gain_pct` (benches/ramp_dnl.py: the mean of the two buffered swings against
+    1023 design steps of VREF * N_L / (N_S * M_REF)), and row `review_r26_gain_sigma` holds its sigma
+    over the 16 samples at 0.65 % at most.
 
     The split by source (benches/gain_split.sp: the servo and the array at codes 0 and 1023 as two
     operating points; `signoff sim benches/crossings.toml gain_split --corner tt,ss,ff --samples 30`,
     30 fixed-seed samples a corner, schematic; `make gain-split` runs the same): sigma in % of the
     ramp current or gain.
 
-    | source | former circuit (7536ea6) tt / ss / ff | this circuit (e58f393) tt / ss / ff |
+    | source | former circuit (7536ea6) tt / ss / ff | this circuit tt / ss / ff |
     |---|---|---|
     | the op-amp's offset, on VREF | 1.28 / 1.32 / 1.26 | 0.23 / 0.24 / 0.22 |
-    | MP1 against MP0 (outside the loop) | 1.03 / 1.24 / 0.82 | 0.34 / 0.41 / 0.27 |
-    | the output mirror's ratio | 0.29 / 0.31 / 0.25 | 0.16 / 0.17 / 0.14 |
+    | MP1 against MP0 (outside the loop) | 1.03 / 1.24 / 0.82 | 0.26 / 0.31 / 0.20 |
+    | the output mirror's ratio (768 + 32 : 800) | 0.29 / 0.31 / 0.25 | 0.19 / 0.20 / 0.17 |
     | the array against its 34-unit reference | 0.22 / 0.24 / 0.19 | the same |
     | R_L against R_S | 0.13 / 0.13 / 0.13 | the same |
-    | the generator's gain | 1.82 / 1.98 / 1.66 | 0.54 / 0.61 / 0.47 |
+    | the generator's gain | 1.82 / 1.98 / 1.66 | 0.50 / 0.55 / 0.44 |
 
     (The former circuit's column was run with the same deck's arithmetic before it was committed
-    as benches/gain_split.sp; its per-device lines are the same.)
+    as benches/gain_split.sp.)
 
 22. **What was sized, and what it cost.** The op-amp's offset came mostly from the input followers
     (lvt 8/1): at 32/4 the op-amp read 0.35 %, at 64/8 (with their sources 16/16) 0.23 %; the
@@ -304,32 +304,32 @@ corner for Newton in the array too.
     try that also lengthened the followers (16/4, W/L 4) and the load (2/8, W/L 0.25) raised the
     pair's source and lowered its drain: at ss the pair left saturation (Vds - Vdsat -122 mV) and
     the op-amp's systematic offset read +9.9 %; the sizes kept the followers' W/L of 8 and the
-    load's 0.5 and grew their area. MP0 and MP1 (W/L 2.7, the load's density): 21.6/8 gave 0.51 %,
-    32.4/12 0.34 %, 43.2/16 0.26 %. Their gates load O1 and lower the loop's second pole: with Cc at
-    3 pF the phase margin fell from 77 to 57 deg (MP 21.6/8); Cc at 5 pF (MIM 50 x 50) gives
-    61.8 deg at worst with 32.4/12, and 43.2/16 with the same Cc gave 58 deg (servo bench, tt, ss,
-    ff). The output mirror's units went from 0.5/8 to 0.75/16 (area 12 um2): its ratio from 0.29 to
-    0.16 %, and the gate area on B from 55 to about 130 pF, so the start-up (mostly B settling)
-    rose to 7.8 us at ss against the row's 10 us. The pair's Vds - Vdsat at ss is now about 57 mV
-    (servo bench's headroom_mv).
+    load's 0.5 and grew their area (pair 16/8, load 4/8). MP0 and MP1 (W/L 2.7, the load's density):
+    21.6/8 gave 0.51 %, 32.4/12 0.34 %, 43.2/16 0.26 %. Their gates load O1 and lower the loop's
+    second pole: with MP0/MP1 at 21.6/8 and Cc at 3 pF the phase margin fell from 77 to 57 deg; at
+    43.2/16 a Cc of 5 pF gave 58 deg and 7.2 pF (MIM 60 x 60) gives about 64 (servo bench, tt, ss,
+    ff). The output mirror's units went from 0.5/8 to 0.5/16 (area 8 um2): its ratio from 0.29 to
+    0.19 %, the gate area on B from 55 to about 110 pF, and the start-up (mostly B settling) to
+    7.7 us at ss against the row's 10 us; 0.75/16 units gave 0.16 % and 9.5 us. The pair's
+    Vds - Vdsat at ss is now about 57 mV (the servo bench's headroom_mv).
 
-23. **The trim's step and range.** Codes 0 to 63 of 0.125 % reach x0.96 to x1.039: +-4 sigma of 1.9 %
-    did not fit at all. A sigma of 0.54 % (30 samples) would fit from codes 17 to 44, but the bar
-    is set with two standard errors of the 16-sample figure above it (a sigma from 16 samples is
-    known to about 18 %), 0.8 %, and from codes of 0.125 % that needs 25 to 39 while the corners' codes spread 26
-    to 40. A code of 1/512 (0.195 %, x0.9375 to x1.0605) was tried first; 1/640
-    (0.156 %, x0.95 to x1.048) was kept: the trim's rounding leaves up to half a code of gain error,
-    and the gain bench's twelve points (docs/notes.md, gain attempt 9: -0.331 to +0.334 % against
-    +-0.4 %) leave a corner's points 0.07 to 0.16 % of room, which a half code of 0.098 % would eat.
-    The servo is now IRAMP = I_REF * (608 + code) / 640 (a 640-unit diode, 608 always-on units and
-    binary branches of 1 to 32), the trim task's formula code = 32 + round((span - 921.6) / 1.44)
-    (tb/channel_seq.sv), exact but for the rounding. The nominal trim_step is 0.165 % (1/608 at code
-    0, servo bench). Review R1's range follows from review R26's bar: from code c a die whose gain
-    is 4 sigma high needs (608 + c) / (1 + 4 sigma) >= 608, and one 4 sigma low (608 + c) / (1 - 4
-    sigma) <= 671; with sigma = 0.8 % that is c from 19.5 to 41.5, the row's 20 to 41.
+23. **The trim's step and range.** Codes of 0.125 % (x0.96 to x1.039) hold +-4 sigma of 0.65 % from
+    codes 20 to 41: from code c a die whose gain is 4 sigma high needs (768 + c) / (1 + 4 sigma) >=
+    768, and one 4 sigma low (768 + c) / (1 - 4 sigma) <= 831, so c from 19.97 to 41.39, review R1's
+    row. The corners' codes (about 25 to 39) sit inside with 2 to 5 codes to spare. Larger codes,
+    for more range, were tried and not kept: 1/512 (0.195 %, x0.9375 to x1.0605) and 1/640
+    (0.156 %, x0.95 to x1.048), with the trim task's formula to match. The trim's rounding leaves up
+    to half a code of gain error, and the gain row has little room (docs/notes.md, gain attempt 9:
+    -0.331 to +0.334 % against +-0.4 %): with codes of 1/640 the gain bench read ff, 1.98 V, 0 C
+    at -0.569 % (trim code 39 from a span of 931; `signoff sim signoff/skydualramp.toml gain --corner
+    ff --at vdd=1.98 --at temp=0` on e58f393, drawn column extracted), and with codes of 1/800 on
+    e58f393's other servo sizes -0.356 % (trim code 39 from a span of 930; a scratch copy of 8feed74
+    with the 800-unit trim of 0.5/8 units and the 0.125 % formula). So the servo was sized further (MP0/MP1 43.2/16,
+    item 22) until +-4 sigma fits the 0.125 % codes, and the trim kept its step: IRAMP =
+    I_REF * (768 + code) / 800, code = 32 + round((span - 921.6) / 1.152) (tb/channel_seq.sv).
 
-    The trim windows stay +-32 codes: at 4 sigma of 0.8 % each end moves 14.7 codes; with the column's
-    offset at 4 sigma (2.652 mV at ss, 10.9 LSB) in quadrature, 18.3 codes; a corner whose code is
-    at review R1's limit adds up to 6.5 codes (9 codes of 1/640 on half the span): 24.8 codes,
-    inside the 29 that a +-32-code window counts before its first counted code (a hit there is a
-    miss).
+    The trim windows stay +-32 codes: at 4 sigma of 0.65 % each end moves 12.0 codes; with the
+    column's offset at 4 sigma (2.652 mV at ss, 10.9 LSB) in quadrature, 16.2 codes; a corner whose
+    code is at review R1's limit adds up to 5.2 codes (9 codes of 0.125 % on half the span): 21.4
+    codes, inside the 29 that a +-32-code window counts before its first counted code (a hit
+    there is a miss).
