@@ -120,7 +120,8 @@ extracted netlist) and signoff/skydualramp.toml (kind models: every locked row o
 whose column is the drawn one, extracted, and whose ramp generator is schematic). Longer runs stay outside CI, each a make target whose result is recorded in docs/:
 `make ramp-tran` (the ramp's transfer at the converter's timing against the static ramp bench),
 `make crossings` and `make drift` (docs/crossings.md), `make full-length` and `make
-trim-mismatch` (docs/notes.md), and `make layout-plot` (docs/column_layout.png).
+trim-mismatch` (docs/notes.md), `make gain-split` (the generator's untrimmed gain split by source
+over mismatch, docs/notes/ramp.md), and `make layout-plot` (docs/column_layout.png).
 
 ## What is where
 
@@ -129,7 +130,7 @@ trim-mismatch` (docs/notes.md), and `make layout-plot` (docs/column_layout.png).
 | spice/ | the blocks, one subcircuit a file: vtoi_servo, ramp_array, ramp_buffer, sampler, preamp, latch; the levels column, ramp_gen, channel; column_load (the bench's 63 lumped columns) |
 | rtl/ | the logic: adc_ctrl (phases, counter with preset and window, blanking, thermometer decoder), code_latch |
 | tb/channel_seq.sv | bench only: the logic's wrapper for d_cosim, the conversion sequence and the trim search task |
-| benches/ | the ngspice decks and the command benches (convert.py: trim, gain, convert, power, demo, full_length, trim_mismatch; channel.py: decks and readings; ramp_static.py and ramp_decks.py: the ramp bench and its transient check; crossings.toml: the crossings and drift runs) |
+| benches/ | the ngspice decks and the command benches (convert.py: trim, gain, convert, power, demo, full_length, trim_mismatch; channel.py: decks and readings; ramp_static.py and ramp_decks.py: the ramp bench and its transient check; crossings.toml: the crossings, drift and gain-split runs) |
 | scripts/ | generators of spice/channel.sp and of the ramp array's files; bench_times.py; pair_caps.py (a differential pair's extracted capacitances side by side, docs/notes/column.md item 24) |
 | layout/ | column.py, the drawn column (klayout.db; `make layout` writes build/layout/column.gds), and plot.py |
 | signoff/ | the two sign-off configurations, the locked limits (copies, as locked), ramp_tran.toml (outside CI) and the pending list |
