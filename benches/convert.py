@@ -35,9 +35,9 @@ from gen_ramp import N_D, N_F  # noqa: E402  the servo's trim: IRAMP = I_REF * (
 
 TRIM_VDD, TRIM_TEMP = 1.8, 27
 TRIM_HALF = 32          # +-32-code windows for the two trim conversions (review R3)
-# the span of two codes that the trim task aims at (tb/channel_seq.sv): one code over the ideal
-# 921.6, the codes' span reading about one code longer than the located one (review R27)
-TRIM_TARGET = 922.6
+# the span of two codes that the trim task aims at (tb/channel_seq.sv): the ideal 921.6 (the codes'
+# span reads about one code longer than the located one: review R27, docs/notes.md)
+TRIM_TARGET = 921.6
 HALF = 12               # +-12-code windows for the other conversions (architecture: at least +-12)
 TAIL = 4                # codes run after a hit (the least that lets the logic move the next input)
 GAIN_TAIL = 8           # the gain bench's line through the top-plate differences spans both sides
@@ -157,9 +157,8 @@ def trim(folder, located=False):
 def trim_split(code_span, located_span, code):
     """Review R27: what the trim leaves of the gain error, in %, split by cause, from the trim run at
     code 32 (its span S from two codes, and the same span L located from the top-plate differences)
-    and the code c that the trim found, which aims S at TRIM_TARGET (one code over the ideal 921.6):
-      quant_pct      the two codes' span against the located one, less that one code:
-                     L * TRIM_TARGET / (S * 921.6) - 1
+    and the code c that the trim found, which aims S at TRIM_TARGET (921.6):
+      quant_pct      the two codes' span against the located one: L * TRIM_TARGET / (S * 921.6) - 1
       round_pct      the formula's rounding: (N_F + c_S)/(N_F + c) - 1, c_S the unrounded code,
                      N_F + c_S = N_D * S / TRIM_TARGET
       predicted_pct  what ideal trim steps leave: L * N_D / ((N_F + c) * 921.6) - 1 (the product)

@@ -20,29 +20,12 @@ VREF, R_U = 0.5, 833      # the servo's reference (V) and the unit's value at tt
 STEP = VREF * N_L / (N_S * M_REF)       # bottom-plate step at trim code 32 (V); see ramp_array()
 I_UNIT = VREF / (N_S * R_U) / M_REF     # unit current at tt (A)
 
-# the servo's NMOS output mirror (review R16) and trim (reviews R1, R26): unit and cascode sizes,
-# R_N's length, the unit counts. IRAMP = I_REF * (N_F + code) / N_D: code 32 gives I_REF, one code
-# is 1/N_D of it.
-MIR_W, MIR_L = 0.5, 16    # mirror unit, standard Vt: L for output resistance (IRAMP's node moves with
-                          # VDD), area 8 um2 for matching (sigma of the 768 : 800 ratio 0.20 %, review R26)
+# the servo's NMOS output mirror (review R16): unit and cascode sizes, R_N's length
+MIR_W, MIR_L = 0.5, 8     # mirror unit, standard Vt: L = 8 for output resistance (IRAMP's node moves with VDD)
 MIR = "sky130_fd_pr__nfet_01v8"   # standard Vt: less drain-induced change of current than lvt (below)
 CAS_W, CAS_L = 1, 4       # cascode unit, lvt: L = 4 for its own output resistance
 RN_L = 14                 # R_N, res_high_po 0.35 wide: I_REF * R_N about 0.1 V, A above B
-N_D, N_F = 800, 768       # diode units, always-on output units (N_F + 32 = N_D): a code is 1/800,
-                          # 0.125 %, and codes 0 to 63 span x0.96 to x1.039 (review R26): a code
-                          # small enough that the trim's rounding (half a code) leaves the gain
-                          # rows their margin; the range holds +-4 sigma of 0.65 % (review R1)
-TRIM_STEP = 1.0 / N_D     # one trim code, as a fraction of I_REF
-
-# the servo's op-amp and stage 2: sizes for matching (review R26). The op-amp's offset lands on VREF
-# (0.5 V) and MP1 copies MP0 outside the loop: both move the ramp current one for one.
-FOL_W, FOL_L = 64, 8      # input followers, lvt PMOS (W/L 8, weak inversion: a low Vsg); 512 um2
-FS_W, FS_L = 16, 16       # the followers' current sources, lvt PMOS (W/L 1, a low Vdsat)
-PAIR_W, PAIR_L = 16, 8    # stage-1 pair, lvt NMOS (W/L 2, weak inversion)
-LOAD_W, LOAD_L = 4, 8     # stage-1 mirror load, lvt PMOS (W/L 0.5 at 1.25 uA)
-MP_W, MP_L = 43.2, 16     # MP0 and its copy MP1, lvt PMOS: W/L 2.7, the load's density at I_REF
-CC_S = 60                 # Miller capacitor Cc, MIM side (um): about 7.2 pF
-RZ_L = 19.5               # Cc's zero resistor, res_high_po 0.35 wide (um): about 20 kohm
+N_D, N_F = 800, 768       # the trim: diode units, always-on output units (N_F + 32 = N_D), a code 1/800
 
 # devices
 UNIT = "sky130_fd_pr__pfet_01v8 w=2 l=12"          # array unit (matching)
@@ -124,11 +107,10 @@ def ramp_array():
 * and the target is the step that the channel needs at trim code 32. The held top-plate difference is
 * about 1.05 times the input (the sampling bench's gain figure: the plates' attenuation and the
 * switches' charge), so a code needs about (LSB/2) * 1.05 on each line. With 89 units (495.7 uV) and
-* the ramp lines' capacitors, the convert bench's trim at tt, 1.8 V, 27 C found code 61 of the former
-* 800-unit trim, i.e. a step of 495.7 uV * (768 + 61)/800 = 513.7 uV (docs/notes/sampling.md); {N_S} units
-* give {STEP * 1e6:.1f} uV, about 0.1 % under it. One unit of R_S moves the step by about 1.2 % (8 trim codes
-* of {100 * TRIM_STEP:.3f} %); the trim takes the rest. Resistor value and process drop out; only unit
-* counts and the mirror ratio remain.
+* the ramp lines' capacitors, the convert bench's trim at tt, 1.8 V, 27 C found code 61, i.e. a step of
+* 495.7 uV * (768 + 61)/800 = 513.7 uV (docs/notes/sampling.md); {N_S} units give {STEP * 1e6:.1f} uV, about one
+* trim code under it. One unit of R_S moves the step by about 1.2 % (9 trim codes); the trim takes the
+* rest. Resistor value and process drop out; only unit counts and the mirror ratio remain.
 * Pedestal: 0.1 V / step = {0.1 / STEP:.1f} units, built as {N_PED} units ({N_PED * STEP:.4f} V).
 * Unit current: about {I_UNIT * 1e9:.0f} nA at tt (0.5 V / ({N_S} * {R_U} ohm) / {M_REF}).
 *
@@ -201,20 +183,8 @@ xb2 VDD VSS IRAMP VC B2 RP RN ramp_cell4
 def vtoi_servo():
     ru = f"sky130_fd_pr__res_high_po w={RU_W} l={RU_L}"
     s = [HDR, f"""* vtoi_servo: two-stage Miller op-amp forcing VREF across R_S ({N_S} units of the array's resistor
-* unit, res_high_po w={RU_W} l={RU_L}); IRAMP = (VREF/R_S) * ({N_F} + code)/{N_D} = I_REF * ({N_F / N_D:g} + code/{N_D}),
-* code = TRIM5..TRIM0, 32 nominal, sunk out of the array's reference diode. One code is {100 * TRIM_STEP:.4f} % of I_REF;
-* codes 0 to 63 span x{N_F / N_D:.4f} to x{(N_F + 63) / N_D:.4f} about code 32 (review R26: +-4 sigma of the
-* generator's untrimmed gain, 0.65 % at most by review R26's row, from a trim code anywhere in review
-* R1's 20 to 41).
-*
-* Matching (review R26): the servo's mismatch moves the ramp current one for one, and three parts of
-* it lie outside any loop: the op-amp's offset (on VREF, 0.5 V), MP1 against MP0, and the output
-* mirror's ratio. With the former sizes (followers 8/1, pair 8/4, load 1/2, MP0/MP1 10.8/4, mirror
-* units 0.5/8 in 800 : 768) they gave sigma 1.28, 1.03 and 0.29 % of the ramp current, the generator's
-* untrimmed gain sigma 1.82 % over 30 samples at tt; with these sizes 0.23, 0.26 and 0.19 %, and the
-* gain 0.50 % (tt), 0.55 % (ss), 0.44 % (ff); the array against its reference (0.22 %) and R_L
-* against R_S (0.13 %) are the rest (`make gain-split`, benches/gain_split.sp, 30 samples a corner,
-* schematic; docs/notes/ramp.md).
+* unit, res_high_po w={RU_W} l={RU_L}); IRAMP = (VREF/R_S) * (768 + code)/800 = I_REF * (0.96 + 0.00125 code),
+* code = TRIM5..TRIM0, 32 nominal, sunk out of the array's reference diode.
 *
 * Op-amp: the inputs (FB and VREF, at 0.5 V) go through matched lvt PMOS source followers (up by
 * about 0.6 V, so that an NMOS pair has a tail's headroom at 1.62 V); stage 1 is an lvt NMOS pair with
@@ -224,7 +194,7 @@ def vtoi_servo():
 * diode MP3, so O1 = O1M at balance at any supply: no systematic offset.
 * MP1, a copy of MP0 (gate O1) with its drain near MP0's (A about 0.65 V, S = 0.5 V), carries I_REF
 * into the NMOS output mirror.
-* The NMOS output mirror: a diode of {N_D} units (standard Vt {MIR_W}/{MIR_L}) with a cascode; outputs of {N_F} units
+* The NMOS output mirror: a diode of 800 units (standard Vt {MIR_W}/{MIR_L}) with a cascode; outputs of 768 units
 * (always on) and 1, 2, 4, 8, 16, 32 units switched by their cascode gates (to A, or to 0 V), so no
 * switch carries the output current. The cascode gate A sits I_REF * R_N (about 0.1 V, R_N a
 * res_high_po) above the diode's gate B: each mirror device has Vds about 0.2 V.
@@ -233,7 +203,7 @@ def vtoi_servo():
 * bench's supply-ramp start-up.
 * The loop is vtoi_loop with its feedback input FB brought out; vtoi_servo ties FB to S. The servo
 * bench breaks FB-S with a Tian probe on a vtoi_loop instance, the same circuit.
-* I_REF about 7 uA at tt; supply current about 36 uA (bias 10, followers 5, tail 2.5, MP0 and MP1
+* I_REF about 6.7 uA at tt; supply current about 36 uA (bias 10, followers 5, tail 2.5, MP0 and MP1
 * 2 x 6.7) plus the 10 uA at IB.
 """,
         wrap(".subckt vtoi_loop", ["VDD", "VSS", "IB", "VREF", "FB", "S"] + TRIM + ["IRAMP"]),
@@ -242,69 +212,61 @@ def vtoi_servo():
 {fet('mnb', 'IB', 'IB', 'VSS', 'VSS', 'sky130_fd_pr__nfet_01v8', 8, 2)}
 {fet('mnb1', 'PB', 'IB', 'VSS', 'VSS', 'sky130_fd_pr__nfet_01v8', 8, 2)}
 {fet('mpb', 'PB', 'PB', 'VDD', 'VDD', 'sky130_fd_pr__pfet_01v8_lvt', 8, 2)}
-* ---- input level shift: lvt PMOS followers {FOL_W}/{FOL_L} (W/L 8, weak inversion: a low Vsg), 2.5 uA each from PB
-* (1/4 copies, {FS_W}/{FS_L}: W/L 1, a low Vdsat, headroom at 1.62 V); each follower in its own n-well,
-* body on its source (no body effect: the shift stays small enough for the pair's Vds at ss). Their
-* Vt mismatch is the op-amp's offset one for one: 512 um2 each (8/1 gave most of the former 1.28 %) ----
-{fet('mpfs1', 'LS1', 'PB', 'VDD', 'VDD', 'sky130_fd_pr__pfet_01v8_lvt', FS_W, FS_L)}
-{fet('mpf1', 'VSS', 'FB', 'LS1', 'LS1', 'sky130_fd_pr__pfet_01v8_lvt', FOL_W, FOL_L)}
-{fet('mpfs2', 'LS2', 'PB', 'VDD', 'VDD', 'sky130_fd_pr__pfet_01v8_lvt', FS_W, FS_L)}
-{fet('mpf2', 'VSS', 'VREF', 'LS2', 'LS2', 'sky130_fd_pr__pfet_01v8_lvt', FOL_W, FOL_L)}
-* ---- stage 1: tail 2.5 uA (1/4 copy of the IB diode, 4/4), lvt NMOS pair {PAIR_W}/{PAIR_L} in weak inversion.
-* The pair's Vds is the op-amp's tightest headroom: about 57 mV at ss, 1.62 V, 0 C (servo bench) ----
+* ---- input level shift: lvt PMOS followers 8/1 (weak inversion: a low Vsg), 2.5 uA each from PB
+* (1/4 copies, 4/4: a low Vdsat, headroom at 1.62 V); each follower in its own n-well, body on
+* its source (no body effect: the shift stays small enough for the pair's Vds at ss) ----
+{fet('mpfs1', 'LS1', 'PB', 'VDD', 'VDD', 'sky130_fd_pr__pfet_01v8_lvt', 4, 4)}
+{fet('mpf1', 'VSS', 'FB', 'LS1', 'LS1', 'sky130_fd_pr__pfet_01v8_lvt', 8, 1)}
+{fet('mpfs2', 'LS2', 'PB', 'VDD', 'VDD', 'sky130_fd_pr__pfet_01v8_lvt', 4, 4)}
+{fet('mpf2', 'VSS', 'VREF', 'LS2', 'LS2', 'sky130_fd_pr__pfet_01v8_lvt', 8, 1)}
+* ---- stage 1: tail 2.5 uA (1/4 copy of the IB diode, 4/4), lvt NMOS pair 8/4 in weak inversion ----
 {fet('mnt', 'TAIL', 'IB', 'VSS', 'VSS', 'sky130_fd_pr__nfet_01v8', 4, 4)}
 * FB's side drives the mirror's diode: FB up -> O1 up -> MP0 down -> S down (negative feedback)
-{fet('mn1', 'O1M', 'LS1', 'TAIL', 'VSS', 'sky130_fd_pr__nfet_01v8_lvt', PAIR_W, PAIR_L)}
-{fet('mn2', 'O1', 'LS2', 'TAIL', 'VSS', 'sky130_fd_pr__nfet_01v8_lvt', PAIR_W, PAIR_L)}
-* lvt PMOS mirror load {LOAD_W}/{LOAD_L} at 1.25 uA (W/L 0.5: strong enough inversion that its mismatch,
-* referred to the input through gm(load)/gm(pair), stays small)
-{fet('mp3', 'O1M', 'O1M', 'VDD', 'VDD', 'sky130_fd_pr__pfet_01v8_lvt', LOAD_W, LOAD_L)}
-{fet('mp4', 'O1', 'O1M', 'VDD', 'VDD', 'sky130_fd_pr__pfet_01v8_lvt', LOAD_W, LOAD_L)}
-* ---- stage 2: MP0 (lvt {MP_W}/{MP_L}, W/L 2.7, the load diode's W/L density at I_REF) into R_S; MP1 the copy.
-* Area for matching (review R26): MP1 against MP0 is outside the loop. Length: MP1's drain sits at A,
-* MP0's at S (0.5 V), so the two see Vsd that differ by 0.15 to 0.2 V and their ratio moves with the
-* supply through their output resistance: MP1 / MP0 rose 0.058 % from 1.62 to 1.98 V at L = 2 and
-* 0.028 % at L = 4 (drift_ramp bench, tt, 0 C, A at 0.69 V); L = 16 was not run there ----
-{fet('mp0', 'S', 'O1', 'VDD', 'VDD', 'sky130_fd_pr__pfet_01v8_lvt', MP_W, MP_L)}
-{fet('mp1c', 'A', 'O1', 'VDD', 'VDD', 'sky130_fd_pr__pfet_01v8_lvt', MP_W, MP_L)}
-* compensation: Cc about 7.2 pF (MIM {CC_S} x {CC_S} um) in series with Rz about 20 kohm (zero in the left
-* half plane: Rz > 1/gm(MP0), about 10 kohm). Cc from 3 pF: MP0's and MP1's larger gates on O1 lowered
-* the second pole: with MP0/MP1 at 21.6/8, 3 pF left 57 deg of phase margin at ff; at 43.2/16,
-* 5 pF left 58 deg and 7.2 pF leaves about 64 (servo bench, tt, ss, ff)
-xcc S CZ sky130_fd_pr__cap_mim_m3_1 w={CC_S} l={CC_S}
-xrz CZ O1 VSS sky130_fd_pr__res_high_po w=0.35 l={RZ_L}
+{fet('mn1', 'O1M', 'LS1', 'TAIL', 'VSS', 'sky130_fd_pr__nfet_01v8_lvt', 8, 4)}
+{fet('mn2', 'O1', 'LS2', 'TAIL', 'VSS', 'sky130_fd_pr__nfet_01v8_lvt', 8, 4)}
+* lvt PMOS mirror load 1/2 at 1.25 uA
+{fet('mp3', 'O1M', 'O1M', 'VDD', 'VDD', 'sky130_fd_pr__pfet_01v8_lvt', 1, 2)}
+{fet('mp4', 'O1', 'O1M', 'VDD', 'VDD', 'sky130_fd_pr__pfet_01v8_lvt', 1, 2)}
+* ---- stage 2: MP0 (lvt 10.8/4, the load diode's W/L density at I_REF = 6.7 uA) into R_S; MP1 the copy.
+* L = 4 (from 2): MP1's drain sits at A, MP0's at S (0.5 V), so the two see Vsd that differ by 0.15
+* to 0.2 V and their ratio moves with the supply through their output resistance: MP1 / MP0 rose
+* 0.058 % from 1.62 to 1.98 V at L = 2 and 0.028 % at L = 4 (drift_ramp bench, tt, 0 C, A at 0.69 V) ----
+{fet('mp0', 'S', 'O1', 'VDD', 'VDD', 'sky130_fd_pr__pfet_01v8_lvt', 10.8, 4)}
+{fet('mp1c', 'A', 'O1', 'VDD', 'VDD', 'sky130_fd_pr__pfet_01v8_lvt', 10.8, 4)}
+* compensation: Cc 3 pF (MIM 38.6 x 38.6 um) in series with Rz about 20 kohm (zero in the left half
+* plane: Rz > 1/gm(MP0), about 10 kohm)
+xcc S CZ sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+xrz CZ O1 VSS sky130_fd_pr__res_high_po w=0.35 l=19.5
 * MIM bottom-plate parasitic, estimate 10 % of Cc
-ccbp CZ VSS {0.1 * 2e-3 * CC_S * CC_S:.2g}p
+ccbp CZ VSS 0.3p
 * ---- R_S: {N_S} units in series, S to VSS ----""",
     ]
     nodes = ["S"] + [f"RS{i}" for i in range(1, N_S)] + ["VSS"]
     for i in range(N_S):
         s.append(f"xrs{i+1} {nodes[i]} {nodes[i+1]} VSS {ru}")
-    s.append(f"""* ---- NMOS output mirror, standard-Vt {MIR_W}/{MIR_L} units (about {7e-6 / N_D * 1e9:.0f} nA each, weak inversion), cascodes lvt {CAS_W}/{CAS_L} ----
+    s.append(f"""* ---- NMOS output mirror, standard-Vt {MIR_W}/{MIR_L} units (about 8.4 nA each, weak inversion), cascodes lvt {CAS_W}/{CAS_L} ----
 * The output's drain, IRAMP, sits at VDD - Vsg(array unit) and so moves one for one with the supply:
 * the mirror's output resistance sets IRAMP's supply coefficient (review R16). drift_ramp bench, tt,
 * 0 C, IRAMP from 1.62 to 1.98 V: lvt 0.5/2 units with lvt 0.5/0.5 cascodes +0.22 %; lvt 0.5/8 units
 * with lvt 1/4 cascodes +0.13 % (the cascode held the units' drains within 3 mV, yet the lvt units'
 * current still moved 0.07 %: their drain-induced change does not fall with L in the kit's model;
 * lvt 1/8 cascodes changed nothing); standard-Vt 0.5/8 units (R_N 14 um) +0.054 %, the units' share
-* 0.03 %; the generator's full swing then moves +0.072 % (tt, 0 C). The 0.5/16 units (for
-* matching) were not run there.
-* Gate area on B: {N_D + N_F + 63} units of {MIR_W*MIR_L:g} um2, about {(N_D + N_F + 63) * MIR_W * MIR_L * 8.4e-3:.0f} pF: a pole on B, outside the
-* servo's loop (MP1 feeds the diode open loop); it filters MP1's and the diode's noise, and sets most
-* of the start-up (about 7.7 us at ss against the row's 10; 4 us with the former 55 pF; 9.5 us with
-* 0.75/16 units; servo bench).
+* 0.03 %; the generator's full swing then moves +0.072 % (tt, 0 C).
+* Gate area on B: 1631 units of {MIR_W*MIR_L:g} um2, about 55 pF: a pole near 0.6 MHz on B, outside the
+* servo's loop (MP1 feeds the diode open loop); it filters MP1's and the diode's noise, and makes the
+* start-up about 4 us (servo bench).
 * R_N: A sits I_REF * R_N (about 0.1 V) above B; the units' Vds is that plus Vgs(unit) - Vgs(cascode),
 * about 0.2 V (standard-Vt units under lvt cascodes), and the diode's own cascode keeps
 * Vgs(cascode) - I_REF * R_N (about 0.3 V)
 xrn A B VSS sky130_fd_pr__res_high_po w=0.35 l={RN_L}
 {fet('mndc', 'B', 'A', 'XD', 'VSS', 'sky130_fd_pr__nfet_01v8_lvt', CAS_W, CAS_L, N_D)}
 {fet('mnd', 'XD', 'B', 'VSS', 'VSS', MIR, MIR_W, MIR_L, N_D)}
-* {N_F} units always on: {N_F / N_D:g} * I_REF
-{fet('mno', 'XO', 'B', 'VSS', 'VSS', MIR, MIR_W, MIR_L, N_F)}
-{fet('mnoc', 'IRAMP', 'A', 'XO', 'VSS', 'sky130_fd_pr__nfet_01v8_lvt', CAS_W, CAS_L, N_F)}""")
+* 768 units always on: 0.96 * I_REF
+{fet('mno', 'XO', 'B', 'VSS', 'VSS', MIR, MIR_W, MIR_L, 768)}
+{fet('mnoc', 'IRAMP', 'A', 'XO', 'VSS', 'sky130_fd_pr__nfet_01v8_lvt', CAS_W, CAS_L, 768)}""")
     for i in range(6):
         n = 2 ** i
-        s.append(f"""* trim bit {i}: {n} unit(s), {100 * n * TRIM_STEP:.4g} % of I_REF; cascode gate CG{i} = A when TRIM{i} is high, else 0 V
+        s.append(f"""* trim bit {i}: {n} unit(s), 0.{125*n:04d} % ... {0.125*n:g} % of I_REF; cascode gate CG{i} = A when TRIM{i} is high, else 0 V
 {fet(f'mnt{i}', f'XT{i}', 'B', 'VSS', 'VSS', MIR, MIR_W, MIR_L, n)}
 {fet(f'mntc{i}', 'IRAMP', f'CG{i}', f'XT{i}', 'VSS', 'sky130_fd_pr__nfet_01v8_lvt', CAS_W, CAS_L, n)}
 {fet(f'mti{i}p', f'TB{i}', f'TRIM{i}', 'VDD', 'VDD', 'sky130_fd_pr__pfet_01v8', 0.84, 0.15)}

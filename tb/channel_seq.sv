@@ -30,17 +30,10 @@
 //
 // The trim search (architecture, logic; review R1, R3): conversions 1 and 2 are -0.45 V and
 // +0.45 V (ideal codes about 51 and 973) at trim code 32; then
-//   code = 32 + round((span/922.6 - 1)/(1/800)) = 32 + round((span - 922.6)/1.153),
-//   span = code(+0.45 V) - code(-0.45 V),
-// a higher trim code raising the ramp current by 1/800 (0.125 %) of its code-32 value (the servo's
-// trim: IRAMP = I_REF * (768 + code)/800, spice/vtoi_servo.sp), so the formula is exact but for
-// rounding. The target is 922.6, not the ideal 921.6: the span of two codes reads about one code
-// longer than the span located from the top-plate differences, which the gain row judges (review
-// R27: +0.45 to +1.65 codes, +1.0 on average, in 13 runs at tt, ss and ff, docs/notes.md), so the
-// codes aim one code long and the located span lands at 921.6.
-// A reading at a window's first counted code (preset + 3) or with no hit, or a code outside 0 to 63,
-// is a trim miss: it is printed as such and never clamped; the trim then stays at 32. The result
-// is printed as a line
+//   code = 32 + round((span/921.6 - 1)/0.125 %),  span = code(+0.45 V) - code(-0.45 V),
+// a higher trim code raising the ramp current. A reading at a window's first counted code
+// (preset + 3) or with no hit, or a code outside 0 to 63, is a trim miss: it is printed as such and
+// never clamped; the trim then stays at 32. The result is printed as a line
 //   TRIM lo=<c1> hi=<c2> span=<s> code=<n> miss=<0|1> why=<text>
 // and from then on drives the trim pins.
 `timescale 1ns / 1ps
@@ -148,9 +141,9 @@ module channel_seq (
             end
             if (searching && k == 6'd1) begin
                 automatic int span  = int'(code) - int'(lo);
-                automatic int num   = span * 1000 - 922600;          // (span - 922.6) * 1000
-                automatic int delta = num >= 0 ? (num + 577) / 1153 : -((577 - num) / 1153);
-                automatic int found = 32 + delta;                    // 922.6 / 800 = 1.153 codes a trim code
+                automatic int num   = span * 1000 - 921600;          // (span - 921.6) * 1000
+                automatic int delta = num >= 0 ? (num + 576) / 1152 : -((576 - num) / 1152);
+                automatic int found = 32 + delta;                    // 0.125 % of 921.6 = 1.152
                 automatic logic bad_edge = lo_edge || at_edge(code, hit, seq[2]);
                 automatic logic out  = found < 0 || found > 63;
                 searching <= 1'b0;

@@ -47,20 +47,18 @@ def trim(bench, folder, gain_ppm, sequence=SEQUENCE):
 def test_no_gain_error_keeps_the_nominal_code(bench, tmp_path):
     found = trim(bench, tmp_path, 0)
     assert (found["lo"], found["hi"], found["span"]) == (52, 973, 921)
-    # (921 - 922.6) / 1.153 = -1.39: one code down (the task aims the codes' span one code over
-    # the ideal 921.6, review R27)
+    # (921 - 921.6) / 1.152 = -0.52: one code down
     assert found["code"] == 31 and not found["miss"]
 
 
-@pytest.mark.parametrize("gain_ppm, code", [(30000, 55), (-30000, 6)])
+@pytest.mark.parametrize("gain_ppm, code", [(30000, 56), (-30000, 7)])
 def test_three_percent_each_way(bench, tmp_path, gain_ppm, code):
-    # ramps stepping 3 % too small need 3 % more current: span 949, (949 - 922.6) / 1.153 = +22.9
-    # codes of 0.125 %; and the reverse: span 893, -25.8 codes
+    # ramps stepping 3 % too small need 3 % more current: +24 codes of 0.125 %; and the reverse
     found = trim(bench, tmp_path, gain_ppm)
     assert found["code"] == code and not found["miss"]
 
 
-@pytest.mark.parametrize("gain_ppm, code", [(50000, 71), (-50000, -9)])
+@pytest.mark.parametrize("gain_ppm, code", [(50000, 71), (-50000, -8)])
 def test_five_percent_each_way_is_a_listed_miss_never_clamped(bench, tmp_path, gain_ppm, code):
     found = trim(bench, tmp_path, gain_ppm)
     assert found["miss"] and found["why"] == "out-of-range"
