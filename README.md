@@ -32,14 +32,17 @@ to 1.98 V and 0 to 85 C.
 ## Results
 
 The tables below are those that `.ci/run` printed (spec/table.md of build/signoff/skydualramp and
-build/signoff/column) on a clean clone of commit fd7781e with an empty HOME, on 8 cores, on
-2026-12-25: 49 minutes in all, 339.9 CPU-minutes of benches in 83 runs, the longest run 16.1
-minutes (`make times`). The commit that carries these tables adds to fd7781e only documents (docs/,
-README, the reasons in signoff/pending), comments in the ramp generator's generated netlists (the
-unit current computed from the unit counts) and a test's time-out: no circuit, bench or row. The channel simulates the drawn column, extracted
-(capacitance only), with the ramp generator's blocks as schematics (signoff's status says
-"schematic" wherever a run holds a block not yet drawn). The channel's four open rows are the
-model's, the logic bench's and the flow's, none of them built yet.
+build/signoff/column) on a clean clone of commit 3faf604 with an empty HOME, on 8 cores, on
+2026-12-25: 44 minutes in all, 312.3 CPU-minutes of benches in 83 runs, the longest run 15.3
+minutes (`make times`). The commit that carries these tables adds to 3faf604 only documents (docs/,
+README, the reasons in signoff/pending): no circuit, bench or row. The channel simulates the drawn
+column, extracted (capacitance only), with the ramp generator's blocks as schematics (signoff's
+status says "schematic" wherever a run holds a block not yet drawn). Of the channel's five open
+rows, four are the model's, the logic bench's and the flow's, none of them built yet; the fifth is
+review R26's bar on the generator's untrimmed gain over mismatch (2.01 % against 0.65 %), with
+three recorded attempts in signoff/pending. The noise row reads the noise bench of review R28,
+which counts the ramp lines' noise frozen into the sample and at the decision near both ends of
+the ramp.
 
 The channel (signoff/skydualramp.toml, kind models), verdict SIGNOFF OPEN:
 
@@ -55,7 +58,7 @@ The channel (signoff/skydualramp.toml, kind models), verdict SIGNOFF OPEN:
 | largest change of the ramp current for one trim code, over all 64 codes | at most 0.25 | 0.13057 | % | ff | 0.13019 | 0.13057 | met on the schematic |
 | conversions of -0.45 V and +0.45 V after the trim and after subtracting the zero-input code | at most 4 | 0.8 | LSB | tt | 0.8 | 0.8 | met on the schematic |
 | eight differential inputs from -0.4 V to +0.4 V after the trim and after subtracting the zero-input code | at most 4 | 2.4 | LSB | ff | 0.8 | 2.4 | met on the schematic |
-| input-referred noise, an estimate from .noise plus kT/C | at most 0.45 | 0.20642 | mV rms | ss temp=85 | 0.17363 | 0.20642 | met on the schematic |
+| input-referred noise, an estimate from .noise plus kT/C | at most 0.45 | 0.26449 | mV rms | ss temp=85 | 0.2329 | 0.26449 | met on the schematic |
 | each ramp buffer under full column load | at least 55 | 68.794 | deg | ss | 68.794 | 70.521 | met on the schematic |
 | a one-LSB ramp step settles to 0.25 LSB under full column load | at most 20 | 15.826 | ns | ss | 14.014 | 15.826 | met on the schematic |
 | loop phase margin of the V-to-I servo | at least 55 | 76.779 | deg | ff | 76.779 | 80.89 | met on the schematic |
@@ -69,7 +72,8 @@ The channel (signoff/skydualramp.toml, kind models), verdict SIGNOFF OPEN:
 | outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup and hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | routing, DRC and antenna violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
-| R1: the trim code found at each corner lies inside 8 to 56, leaving range for mismatch | at least 8, at most 56 | 40 |  | ff | 26 | 40 | met on the schematic |
+| R1: the trim code found at each corner lies inside 20 to 41: from there the trim (codes 0 to 63 of 1/800) reaches +-4 sigma of review R26's 0.65 % both ways | at least 20, at most 41 | 40 |  | ff | 26 | 40 | met on the schematic |
+| R26: the generator's untrimmed full-scale gain (trim code 32) over the ramp bench's mismatch samples: sigma at most 0.65 %, so that +-4 sigma lies inside the trim's range from review R1's codes | at most 0.65 | 2.0145 | % | tt, sigma of 16 samples | 2.0145 | 2.0145 | missed on the schematic |
 | R2: the 0.26 V ramp-start jump under full load settles to 0.25 LSB before the first counted strobe | at most 175 | 50.42 | ns | tt | 44.457 | 50.42 | met on the schematic |
 | R2: -0.49 V converts (code about 10) within the conversion rows' 4 LSB, after the jump and blanking | at least -4, at most 4 | -2.24 | LSB | ff | -2.24 | -0.24 | met on the schematic |
 | R4: +0.1 V reads +102 within 1 LSB about the zero-input code | at least 101.4, at most 103.4 | 102 |  | tt | 102 | 102 | met on the schematic |

@@ -313,14 +313,65 @@ converts 0, -0.45 and +0.45 V with it held; the gain error is read from located 
 | 3 | 27 | 916 | 508 | 48 | 969 | -0.013 % | 0.8 LSB |
 | 4 | 30 | 919 | 510 | 51 | 970 | -0.244 % | 1.8 LSB |
 
-Every sample trimmed and converted within the conversion rows' 4 LSB. Two findings stay open
-(signoff/pending, trim_mismatch): the trim codes spread 27 to 56 (sigma 14.6 codes, about 1.8 % of
-gain), and sample 1 found 56, the top of the 8-to-56 range that review R1 keeps for mismatch, so
-mismatch takes about the whole range that the nominal corners leave (33 to 35); and sample 4 reads
--0.244 % after its own trim, where one trim step is 0.125 % (the trim's quantization leaves at most
-0.063 %), so a trim step is not the same size at every code there, or the span read from two codes
-and the located crossings disagree by more than a code in that sample. Not yet analysed.
+The trim codes spread 27 to 56 (sigma 14.6 codes, about 1.8 % of gain): review R26 (docs/notes/ramp.md
+items 21 to 24; pending). Sample 4 read -0.244 % after its own trim: review R27.
 
+**Review R27, the cause.** The bench now also prints the gain error's split (benches/convert.py
+trim_split): the trim run at code 32 saves the top-plate differences, so the span of its two codes
+(S) can be set against the span located from the differences (L), as the gain bench reads it; the
+formula's rounding; and the rest, the measured error less what ideal trim steps leave (step_pct:
+the trim's step at the code found, under mismatch). Under mismatch the comparator's offset puts the
+located crossing up to about 11 codes after the hit, so the located runs go 15 codes past the hit
+(a tail of 4 left one sample's crossing outside its window). On the sized servo with codes of 1/640
+(4b9dc19, `signoff sim signoff/skydualramp.toml trim_mismatch --corner tt --samples 4 -j 4`,
+schematic): step_pct -0.016 to +0.037 % (the trim's steps land where the formula says, within a
+third of a code), the rounding -0.047 to +0.079 %, and the codes' span against the located one
+-0.142 to -0.049 %: S - L = +1.33, +0.84, +0.45, +0.82 codes. The same difference in the gain
+bench's held runs (codes and located crossings of +-0.45 V at a corner's supply and temperature):
++1.03, +1.65, +0.87, +0.82 (e58f393: ff 1.62 V 85 C, ff 1.98 V 0 C, ss 1.62 V 85 C, tt 1.98 V 0 C),
++0.69 (ff 1.98 V 0 C, a scratch copy of 8feed74 with the 800-unit trim), +1.19, +0.65, +0.97, +1.61
+(2337218, the same four points). In these 13 runs at tt, ss and ff the span of two codes read +0.45
+to +1.65 codes longer than the located span, +1.0 on average: not the quantization of two codes,
+which would spread -1 to +1 about zero, but a difference between the two ends in where the
+comparator's first high decision falls against the located crossing (in the convert bench at ss on
+e58f393 the first high decision came 1.1 codes before the located crossing at -0.45 V, 1.9 codes
+after it at 0 V and 2.4 codes after it at +0.45 V; not analysed further). The trim aims the codes'
+span at 921.6, so the located gain sits about 0.1 % low after a trim, and sample 4's -0.244 % is
+that, its quantization and its rounding together; the trim's own step error is small.
+
+**The mend, tried and not applied.** Aiming the codes' span at 922.6, one code over the ideal,
+puts the located span at 921.6 on average: on the sized servo (496a7d6; `signoff sim
+signoff/skydualramp.toml trim_mismatch --corner tt --samples 4 -j 4`, schematic) every sample read
++0.048 to +0.072 % after its trim:
+
+| sample | trim code | span at code 32 | located span | zero-input code | -0.45 V | +0.45 V | gain error | quant / round / step |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 43 | 935 | 934.85 | 516 | 54 | 977 | +0.071 % | +0.092 / -0.031 / +0.009 % |
+| 2 | 35 | 926 | 925.27 | 512 | 51 | 973 | +0.048 % | +0.029 / -0.007 / +0.025 % |
+| 3 | 35 | 926 | 925.15 | 510 | 48 | 971 | +0.052 % | +0.017 / -0.007 / +0.041 % |
+| 4 | 28 | 918 | 917.77 | 507 | 45 | 968 | +0.072 % | +0.083 / +0.001 / -0.013 % |
+
+With the present servo the same target would move ss's trim code from 26 to 25 (its span of 915
+reads (915 - 922.6) / 1.153 = -6.6), adding 0.125 % to ss 1.62 V 85 C's +0.320 % (docs/notes.md,
+gain attempt 9): about +0.445 %, outside the gain row. So the task keeps the ideal target, and
+review R27 stays open with review R26 and R20 (signoff/pending, trim_mismatch).
+
+**On the final circuit** (3faf604, the servo of spice/vtoi_servo.sp, the trim aimed at 921.6;
+`signoff sim signoff/skydualramp.toml trim_mismatch --corner tt --samples 4 -j 4`, what `make
+trim-mismatch` runs, schematic), every sample, the miss included:
+
+| sample | trim code | span at code 32 | located span | zero-input code | -0.45 V | +0.45 V | gain error | quant / round / step |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 65: trim miss (out of range) | 960 | - | - | - | - | - | - |
+| 2 | 48 | 940 | 939.72 | 512 | 51 | 973 | -0.017 % | -0.030 / -0.003 / +0.016 % |
+| 3 | 35 | 925 | 924.28 | 510 | 48 | 970 | -0.056 % | -0.078 / -0.006 / +0.028 % |
+| 4 | 23 | 911 | 910.14 | 507 | 46 | 968 | -0.106 % | -0.095 / -0.026 / +0.014 % |
+
+Sample 1's ramps span 4.2 % short at code 32 (960 codes for 921.6): it needs code 65, past the
+trim's 63, and the task reports the miss and leaves the trim at 32 (the bench then stops: no
+trimmed figure exists). That is review R26 on one die in four. The three trimmed samples convert
++-0.45 V within 1.2 LSB; their gain after trim reads -0.02 to -0.11 %, the codes' span over the
+located one by +0.28 to +0.86 codes, the trim's steps within +0.03 %.
 
 ## The full-length conversion (make full-length)
 

@@ -113,3 +113,12 @@ folders' times). The former bench took about 50 s a run.
 5 passed, 162 s (they took two deck runs of about 50 s before). The other tests of that file and
 tests/test_tracking_bench.py, tests/test_latch_reset.py, which share its deck runner: 12 passed,
 1 xfailed (the listed cp_ff miss).
+
+## In the sign-off
+
+The clean-clone `.ci/run` of 3faf604 (the README's tables; the same circuit as the runs above:
+drawn column extracted, generator schematic) read the same figures: input_mv 0.2329 / 0.2599 mV at
+tt (0 / 85 C) and 0.2410 / 0.2645 at ss, the worst code 1007 at every run; ramps_mv 0.193 / 0.212
+against preamp_mv 0.096 / 0.113 at tt, 0.186 / 0.206 against 0.130 / 0.137 at ss (row input_noise
+met; review R17's balance not met, signoff/pending, noise_balance). The bench took 9.1 CPU-minutes
+over its four runs (`make times`).

@@ -270,23 +270,27 @@ corner for Newton in the array too.
     adopted for this cost (docs/notes/buffer.md); the array in spice/ramp_array.sp is the one of
     the table above.
 
-## The trim's range over mismatch (review R26)
+## The trim's range over mismatch (review R26): three attempts, not applied
 
-21. **The generator's untrimmed gain spread 1.9 % (sigma); the trim reached about 3 sigma.** The
+21. **The generator's untrimmed gain spreads 1.9 % (sigma); the trim reaches 1.5 to 2 sigma.** The
     ramp bench's 16 samples at tt (clean-clone run of c140ce3, each sample's ramp_ends.txt) held a
     sigma of 1.92 % of the full-scale swing at trim code 32, and `make trim-mismatch` found trim
     codes 27 to 56 over its 4 samples, against codes 0 to 63 of 0.125 % (x0.96 to x1.039) and nominal
     codes 26 to 40 at the three corners. The ramp bench now prints each sample's untrimmed
     full-scale gain, `fs_gain_pct` (benches/ramp_dnl.py: the mean of the two buffered swings against
     1023 design steps of VREF * N_L / (N_S * M_REF)), and row `review_r26_gain_sigma` holds its sigma
-    over the 16 samples at 0.65 % at most.
+    over the 16 samples at 0.65 % at most: from review R1's codes 20 to 41, codes of 0.125 % reach
+    +-4 sigma of 0.65 % both ways (a die 4 sigma high needs (768 + c) / (1 + 4 sigma) >= 768, one 4
+    sigma low (768 + c) / (1 - 4 sigma) <= 831: c from 19.97 to 41.39). The row is not met with the
+    servo of spice/vtoi_servo.sp: 2.01 % over the ramp bench's 16 samples (-3.25 to +2.83 %; the
+    clean-clone `.ci/run` of 3faf604), signoff/pending, review_r26_gain_sigma.
 
     The split by source (benches/gain_split.sp: the servo and the array at codes 0 and 1023 as two
     operating points; `signoff sim benches/crossings.toml gain_split --corner tt,ss,ff --samples 30`,
     30 fixed-seed samples a corner, schematic; `make gain-split` runs the same): sigma in % of the
     ramp current or gain.
 
-    | source | former circuit (7536ea6) tt / ss / ff | this circuit tt / ss / ff |
+    | source | spice/vtoi_servo.sp (7536ea6) tt / ss / ff | sized servo (2337218) tt / ss / ff |
     |---|---|---|
     | the op-amp's offset, on VREF | 1.28 / 1.32 / 1.26 | 0.23 / 0.24 / 0.22 |
     | MP1 against MP0 (outside the loop) | 1.03 / 1.24 / 0.82 | 0.26 / 0.31 / 0.20 |
@@ -295,41 +299,52 @@ corner for Newton in the array too.
     | R_L against R_S | 0.13 / 0.13 / 0.13 | the same |
     | the generator's gain | 1.82 / 1.98 / 1.66 | 0.50 / 0.55 / 0.44 |
 
-    (The former circuit's column was run with the same deck's arithmetic before it was committed
-    as benches/gain_split.sp.)
+    (The first column was run with the same deck's arithmetic before it was committed as
+    benches/gain_split.sp.)
 
-22. **What was sized, and what it cost.** The op-amp's offset came mostly from the input followers
-    (lvt 8/1): at 32/4 the op-amp read 0.35 %, at 64/8 (with their sources 16/16) 0.23 %; the
-    pair at 32/16 or the load at 8/16 changed it by 0.01 to 0.03 % (30 samples at tt each). A first
-    try that also lengthened the followers (16/4, W/L 4) and the load (2/8, W/L 0.25) raised the
-    pair's source and lowered its drain: at ss the pair left saturation (Vds - Vdsat -122 mV) and
-    the op-amp's systematic offset read +9.9 %; the sizes kept the followers' W/L of 8 and the
-    load's 0.5 and grew their area (pair 16/8, load 4/8). MP0 and MP1 (W/L 2.7, the load's density):
-    21.6/8 gave 0.51 %, 32.4/12 0.34 %, 43.2/16 0.26 %. Their gates load O1 and lower the loop's
-    second pole: with MP0/MP1 at 21.6/8 and Cc at 3 pF the phase margin fell from 77 to 57 deg; at
-    43.2/16 a Cc of 5 pF gave 58 deg and 7.2 pF (MIM 60 x 60) gives about 64 (servo bench, tt, ss,
-    ff). The output mirror's units went from 0.5/8 to 0.5/16 (area 8 um2): its ratio from 0.29 to
-    0.19 %, the gate area on B from 55 to about 110 pF, and the start-up (mostly B settling) to
-    7.7 us at ss against the row's 10 us; 0.75/16 units gave 0.16 % and 9.5 us. The pair's
-    Vds - Vdsat at ss is now about 57 mV (the servo bench's headroom_mv).
+22. **The servo sized for matching (on branch commits d259491 to 496a7d6, not applied).** The
+    op-amp's offset came mostly from the input followers (lvt 8/1): at 32/4 the op-amp read 0.35 %,
+    at 64/8 (with their sources 16/16) 0.23 %; the pair at 32/16 or the load at 8/16 changed it by
+    0.01 to 0.03 % (30 samples at tt each). A first try that also lengthened the followers (16/4,
+    W/L 4) and the load (2/8, W/L 0.25) raised the pair's source and lowered its drain: at ss the
+    pair left saturation (Vds - Vdsat -122 mV) and the op-amp's systematic offset read +9.9 %; the
+    sizes kept the followers' W/L of 8 and the load's 0.5 and grew their area (pair 16/8, load 4/8).
+    MP0 and MP1 (W/L 2.7, the load's density): 21.6/8 gave 0.51 %, 32.4/12 0.34 %, 43.2/16 0.26 %.
+    Their gates load O1 and lower the loop's second pole: at 21.6/8 with Cc at 3 pF the phase margin
+    fell from 77 to 57 deg; at 43.2/16 a Cc of 5 pF gave 58 deg and 7.2 pF (MIM 60 x 60) 64 (servo
+    bench, tt, ss, ff). The output mirror's units from 0.5/8 to 0.5/16: its ratio from 0.29 to
+    0.19 %, the gate area on B from 55 to about 110 pF and the start-up (mostly B settling) to 7.7 us
+    at ss against the row's 10 us (0.75/16 units: 0.16 % and 9.5 us). The pair's Vds - Vdsat at ss
+    fell to about 57 mV. The ramp bench's 16 samples then read a sigma of 0.594 % (`signoff sim
+    signoff/skydualramp.toml ramp --corner tt --samples 16` on 2337218, schematic): the row met.
 
-23. **The trim's step and range.** Codes of 0.125 % (x0.96 to x1.039) hold +-4 sigma of 0.65 % from
-    codes 20 to 41: from code c a die whose gain is 4 sigma high needs (768 + c) / (1 + 4 sigma) >=
-    768, and one 4 sigma low (768 + c) / (1 - 4 sigma) <= 831, so c from 19.97 to 41.39, review R1's
-    row. The corners' codes (about 25 to 39) sit inside with 2 to 5 codes to spare. Larger codes,
-    for more range, were tried and not kept: 1/512 (0.195 %, x0.9375 to x1.0605) and 1/640
-    (0.156 %, x0.95 to x1.048), with the trim task's formula to match. The trim's rounding leaves up
-    to half a code of gain error, and the gain row has little room (docs/notes.md, gain attempt 9:
-    -0.331 to +0.334 % against +-0.4 %): with codes of 1/640 the gain bench read ff, 1.98 V, 0 C
-    at -0.569 % (trim code 39 from a span of 931; `signoff sim signoff/skydualramp.toml gain --corner
-    ff --at vdd=1.98 --at temp=0` on e58f393, drawn column extracted), and with codes of 1/800 on
-    e58f393's other servo sizes -0.356 % (trim code 39 from a span of 930; a scratch copy of 8feed74
-    with the 800-unit trim of 0.5/8 units and the 0.125 % formula). So the servo was sized further (MP0/MP1 43.2/16,
-    item 22) until +-4 sigma fits the 0.125 % codes, and the trim kept its step: IRAMP =
-    I_REF * (768 + code) / 800, code = 32 + round((span - 921.6) / 1.152) (tb/channel_seq.sv).
+23. **The trim's step (not applied).** For more range, codes of 1/512 (0.195 %, x0.9375 to x1.0605)
+    and of 1/640 (0.156 %, x0.95 to x1.048) were tried with the trim task's formula to match, and
+    the sized servo of item 22. The trim's rounding leaves up to half a code of gain error, and the
+    gain row had little room (docs/notes.md, gain attempt 9: -0.331 to +0.334 % against +-0.4 %):
+    with codes of 1/640 the gain bench read ff, 1.98 V, 0 C at -0.569 % (`signoff sim
+    signoff/skydualramp.toml gain --corner ff --at vdd=1.98 --at temp=0` on e58f393, drawn column
+    extracted), and with codes of 1/800 on e58f393's other servo sizes -0.356 % (a scratch copy of
+    8feed74 with the 800-unit trim of 0.5/8 units). So the trim kept its 0.125 % codes and the servo
+    was sized until +-4 sigma fits them (item 22, MP0/MP1 43.2/16).
 
-    The trim windows stay +-32 codes: at 4 sigma of 0.65 % each end moves 12.0 codes; with the
-    column's offset at 4 sigma (2.652 mV at ss, 10.9 LSB) in quadrature, 16.2 codes; a corner whose
-    code is at review R1's limit adds up to 5.2 codes (9 codes of 0.125 % on half the span): 21.4
-    codes, inside the 29 that a +-32-code window counts before its first counted code (a hit
-    there is a miss).
+24. **The gain row had no room for the sized servo.** With the sized servo of item 22 and codes of
+    0.125 %, the gain bench read ff 1.98 V 0 C -0.461 % and ff 1.62 V 85 C +0.240 % (trim code 40
+    from a span of 931; 2337218); with the trim aimed one code long (review R27, 496a7d6) ff read
+    -0.343 / +0.352 %, ss 1.62 V 85 C +0.372 %, tt 1.98 V 0 C -0.240 %, but tt 1.62 V 85 C +0.409 %,
+    outside +-0.4 % (one point at a time, drawn column extracted). The sized servo's gain moves less
+    with temperature: MP1 against MP0 (drains 0.15 V apart, at S and at A) carried a systematic
+    -0.31 % at 0 C and -0.15 % at 85 C (tt, 1.62 V) that fell to -0.18 and -0.10 % when sized (L = 12),
+    so the generator's gain rose +0.20 % from 0 to 85 C before and +0.11 % after
+    (`signoff sim benches/crossings.toml gain_split --corner tt,ss,ff --at vdd=1.62,1.8,1.98
+    --at temp=0,27,85` on 7536ea6 and on the 32.4/12 sizing). That change had offset part of the
+    column's (+0.63 to +0.76 % from 0 to 85 C, review R20), and the gain row, which the
+    specification holds, had no room for the difference. So spice/vtoi_servo.sp stays as it was and
+    review R26's row stays pending with these three attempts; the sized servo waits for the
+    column's gain made flat in temperature (review R20).
+
+    The trim windows were judged for the sized servo: at 4 sigma of 0.65 % each end moves 12.0
+    codes; with the column's offset at 4 sigma (2.652 mV at ss, 10.9 LSB) in quadrature, 16.2 codes;
+    a corner whose code is at review R1's limit adds up to 5.2 codes (9 codes of 0.125 % on half the
+    span): 21.4 codes, inside the 29 that a +-32-code window counts before its first counted code.
+    With the present servo (sigma about 1.9 %) a die at 3 sigma reaches a window's edge.
