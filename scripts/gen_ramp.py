@@ -261,9 +261,9 @@ ccbp CZ VSS 0.3p
 xrn A B VSS sky130_fd_pr__res_high_po w=0.35 l={RN_L}
 {fet('mndc', 'B', 'A', 'XD', 'VSS', 'sky130_fd_pr__nfet_01v8_lvt', CAS_W, CAS_L, N_D)}
 {fet('mnd', 'XD', 'B', 'VSS', 'VSS', MIR, MIR_W, MIR_L, N_D)}
-* 768 units always on: 0.96 * I_REF
-{fet('mno', 'XO', 'B', 'VSS', 'VSS', MIR, MIR_W, MIR_L, 768)}
-{fet('mnoc', 'IRAMP', 'A', 'XO', 'VSS', 'sky130_fd_pr__nfet_01v8_lvt', CAS_W, CAS_L, 768)}""")
+* {N_F} units always on: {N_F / N_D:g} * I_REF
+{fet('mno', 'XO', 'B', 'VSS', 'VSS', MIR, MIR_W, MIR_L, N_F)}
+{fet('mnoc', 'IRAMP', 'A', 'XO', 'VSS', 'sky130_fd_pr__nfet_01v8_lvt', CAS_W, CAS_L, N_F)}""")
     for i in range(6):
         n = 2 ** i
         s.append(f"""* trim bit {i}: {n} unit(s), 0.{125*n:04d} % ... {0.125*n:g} % of I_REF; cascode gate CG{i} = A when TRIM{i} is high, else 0 V
