@@ -34,8 +34,11 @@ to 1.98 V and 0 to 85 C.
 The tables below are those that `.ci/run` printed (spec/table.md of build/signoff/skydualramp and
 build/signoff/column) on a clean clone of commit 3faf604 with an empty HOME, on 8 cores, on
 2026-12-25: 44 minutes in all, 312.3 CPU-minutes of benches in 83 runs, the longest run 15.3
-minutes (`make times`). The commit that carries these tables adds to 3faf604 only documents (docs/,
-README, the reasons in signoff/pending): no circuit, bench or row. The channel simulates the drawn
+minutes (`make times`). The commits after 3faf604 add documents (docs/, README, the reasons in
+signoff/pending) and one edit of scripts/gen_ramp.py that leaves the generated netlists byte for
+byte as they were, with the planted fault's patch context to match (f1def61; the fault, run alone
+with `signoff run signoff/skydualramp.toml --only faults`, read trim_step 7.35 % and was caught):
+no circuit, bench or row. The channel simulates the drawn
 column, extracted (capacitance only), with the ramp generator's blocks as schematics (signoff's
 status says "schematic" wherever a run holds a block not yet drawn). Of the channel's five open
 rows, four are the model's, the logic bench's and the flow's, none of them built yet; the fifth is
