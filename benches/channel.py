@@ -15,9 +15,11 @@ where a tail ends it after the hit); TS is high from clock 0 rising to clock 2 f
 tracking, review R21); the DAC sets code n of its window at clock 3 + n and the latch strobes 25 ns
 later. The DAC never reaches code 1023 (a conversion with no high decision reads 1023): a window
 ends at code 1022 at most, and a full-length conversion runs 1023 codes (1026 clocks). The logic
-moves the input to conversion i's 150 ns before its clock 0, while
-the previous conversion's top plates are isolated, and raises fin after the last result: the run
-stops there, so a bench pays only for the clocks it reads (review R13).
+moves the input to conversion i's three clocks (150 ns) before its clock 0, while conversion i - 1
+still reads its last three codes. From then on conversion i - 1's held sample follows the input
+through the open S1/S2, so only the readings taken before the input moves are of its sample
+(held_reads). The logic raises fin after the last result: the run stops there, so a bench pays
+only for the clocks it reads (review R13).
 """
 import math
 import re
@@ -85,6 +87,26 @@ def strobe_reads(conversions, runs=None):
     times, _ = starts(conversions, runs)
     return [(i, conv.preset + n, t0 + (SAMPLE_CLOCKS + n) * PERIOD + STROBE - READ_BEFORE_STROBE)
             for i, (conv, t0, run) in enumerate(zip(conversions, times, runs)) for n in range(run)]
+
+
+def input_moves(conversions, runs=None):
+    """The time at which the logic moves the input on from each conversion, None for the last (its
+    input stays): the rising edge that starts clock R of the conversion (R the codes it ran), three
+    clocks before the next clock 0, but never before clock 4, after TS has fallen
+    (tb/channel_seq.sv, input selection)."""
+    runs = runs or [conv.window for conv in conversions]
+    times, _ = starts(conversions, runs)
+    return [t0 + max(4, run) * PERIOD if i + 1 < len(conversions) else None
+            for i, (t0, run) in enumerate(zip(times, runs))]
+
+
+def held_reads(conversions, runs=None):
+    """strobe_reads less those taken once the logic has moved the input on (input_moves): from
+    then on the held sample follows the new input through the open S1/S2, and the difference read
+    is no longer the conversion's own."""
+    moves = input_moves(conversions, runs)
+    return [(k, code, when) for k, code, when in strobe_reads(conversions, runs)
+            if moves[k] is None or when < moves[k]]
 
 
 def sequence_hex(conversions, trim_code=None):

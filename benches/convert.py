@@ -40,10 +40,13 @@ TRIM_HALF = 32          # +-32-code windows for the two trim conversions (review
 TRIM_TARGET = 921.6
 HALF = 12               # +-12-code windows for the other conversions (architecture: at least +-12)
 TAIL = 4                # codes run after a hit (the least that lets the logic move the next input)
-GAIN_TAIL = 8           # the gain bench's line through the top-plate differences spans both sides
+# the gain bench's line through the top-plate differences spans both sides of the crossing: of the
+# 8 codes run after the hit, the last 3 are read after the input has moved on (channel.held_reads)
+GAIN_TAIL = 8
 # make trim-mismatch: under mismatch the comparator's offset (sigma about 2.7 LSB) puts the located
-# crossing up to about 11 codes after the hit, and the line through the differences must reach it
-# (a tail of 4 left a sample's crossing 5 codes after its window); 15 is the most a word holds
+# crossing up to about 11 codes after the hit, and the line through the differences read before
+# the input moves (12 codes past the hit) must reach it (a tail of 4 left a sample's crossing 5
+# codes after its window); 15 is the most a word holds
 MISMATCH_TAIL = 15
 EIGHT = [-0.4, 0.4, -0.3, 0.3, -0.2, 0.2, -0.1, 0.1]
 # the convert bench's three runs, each led by the zero input
@@ -181,14 +184,15 @@ def diffs_at_strobes(run, convs, runs):
     data = ch.read_columns(run / "tops.dat", ["time", f"v({ch.TOP_N})", f"v({ch.TOP_P})"])
     t, n, p = data["time"], data[f"v({ch.TOP_N})"], data[f"v({ch.TOP_P})"]
     reads = {}
-    for k, code, when in ch.strobe_reads(convs, runs):
+    for k, code, when in ch.held_reads(convs, runs):
         reads.setdefault(k, []).append((code, ch.value_at(t, n, when) - ch.value_at(t, p, when)))
     return reads
 
 
 def located_crossings(run, convs, runs):
     """Each conversion's located crossing from the top-plate differences read before its counted
-    strobes (only codes after the blanked three carry settled, counted readings; review R11)."""
+    strobes (only codes after the blanked three carry settled, counted readings; review R11), and
+    only before the logic moves the input on (benches/channel.py, held_reads)."""
     reads = diffs_at_strobes(run, convs, runs)
     cross = []
     for k, conv in enumerate(convs):

@@ -51,6 +51,56 @@ def test_schedule_follows_the_codes_run():
         ch.starts(convs, [3])
 
 
+def test_input_moves_three_clocks_before_the_next_clock_0():
+    convs = [ch.Conversion(0.0, 10, 8), ch.Conversion(0.1, 20, 5)]
+    times, _ = ch.starts(convs)
+    moves = ch.input_moves(convs)
+    assert moves[0] == pytest.approx(times[1] - 3 * 50e-9)
+    assert moves[1] is None                   # the last conversion's input stays
+    # a window of two codes: the input moves at clock 4, after TS has fallen, not at clock 2
+    short = [ch.Conversion(0.0, 10, 2), ch.Conversion(0.1, 20, 5)]
+    assert ch.input_moves(short)[0] == pytest.approx(ch.starts(short)[0][0] + 4 * 50e-9)
+    # the same with a window cut short after its hit (runs as read from the log)
+    assert ch.input_moves(convs, [6, 5])[0] == pytest.approx(times[0] + 6 * 50e-9)
+
+
+def test_held_reads_leave_out_the_codes_read_after_the_input_moved():
+    convs = [ch.Conversion(0.0, 10, 8), ch.Conversion(0.1, 20, 5)]
+    held = ch.held_reads(convs)
+    # codes 10 to 14 are read before the move (code 14 26 ns before it); 15, 16 and 17 after it
+    assert [code for k, code, _ in held if k == 0] == [10, 11, 12, 13, 14]
+    assert [code for k, code, _ in held if k == 1] == [20, 21, 22, 23, 24]
+    assert ch.held_reads(convs, [6, 5])[:3] == ch.strobe_reads(convs, [6, 5])[:3]
+    assert [code for k, code, _ in ch.held_reads(convs, [6, 5]) if k == 0] == [10, 11, 12]
+
+
+def test_located_crossing_ignores_the_reads_after_the_input_moved(tmp_path):
+    # -0.45 V then +0.45 V: the held difference rises 0.97 mV a code through zero at 48.04 and at
+    # 972.3, and from the input's move on the first falls 2.8 mV a code (the held sample follows the
+    # new input): only the reads before the move may enter the fitted line
+    convs = [ch.Conversion(-0.45, 33, 24, 8), ch.Conversion(0.45, 957, 24, 8)]
+    runs = [24, 24]
+    moves = ch.input_moves(convs, runs)
+    rows = []
+    for k, code, when in ch.strobe_reads(convs, runs):
+        diff = 0.97e-3 * (code - (48.04, 972.3)[k])
+        if moves[k] is not None and when >= moves[k]:
+            diff = 0.97e-3 * (code - 48.04) - 2.8e-3 * (code - 53)
+        rows.append((when, 0.8 + diff / 2, 0.8 - diff / 2))
+    rows = [(0.0, *rows[0][1:])] + rows + [(rows[-1][0] + 1e-9, *rows[-1][1:])]
+    names = f"time v({ch.TOP_N}) v({ch.TOP_P})"
+    (tmp_path / "tops.dat").write_text(" " + names + "\n" + "".join(f" {t:.9e} {n:.9f} {p:.9f}\n" for t, n, p in rows))
+    cross = convert.located_crossings(tmp_path, convs, runs)
+    assert cross == pytest.approx([48.04, 972.3], abs=1e-4)
+    # the fit over every read would have put the first crossing late
+    first = [(code, 0.97e-3 * (code - 48.04) if when < moves[0] else 0.97e-3 * (code - 48.04) - 2.8e-3 * (code - 53))
+             for k, code, when in ch.strobe_reads(convs, runs) if k == 0 and code >= 36]
+    assert ch.crossing_code([c for c, _ in first], [d for _, d in first])[0] > 48.3
+    (tmp_path / "tops.dat").write_text(" " + names + "\n" + f" 0 0.8 0.8\n 1e-9 0.8 0.8\n")
+    with pytest.raises(ch.ChannelError):      # the file ends before the reads
+        convert.located_crossings(tmp_path, convs, runs)
+
+
 def test_sequence_words():
     text = ch.sequence_hex([ch.Conversion(0.0, 497, 31)], trim_code=35)
     assert text.split() == ["000023", f"{497 << 10 | 31:06x}", "000000"]
