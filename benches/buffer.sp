@@ -35,9 +35,10 @@ buffer: ramp_buffer at unity gain under the full column load of one ramp line
 * cap_mim_m3_1 of 64 pF (bottom plate on the line); the line's own capacitor, 32 pF of MIM at the
 * columns (spice/channel.sp). Top plates: while sampling, held through 125 ohm (64 x (5 k source +
 * 3 k switch)) to an AC ground; while ramping, floating with Cp + preamp gates 64 x 55 fF to ground.
-* LSB here = 495.7 uV, one code on the ramp line with R_S at 89 units; with 86 units (the
-* generator's ratio since the line capacitors) a code is 513.0 uV on the lines, so the tolerances
-* below are 3.4 % tighter than 0.25 and 0.1 of a code, and the step 3.4 % smaller than one.
+* LSB here = 495.7 uV, one code on the ramp line with R_S at 89 units; with 87 units and R_M in
+* each load (the generator's ratio since the line capacitors and the step's temperature
+* coefficient) a code is 514.9 uV on the lines, so the tolerances below are 3.9 % tighter than 0.25
+* and 0.1 of a code, and the step 3.9 % smaller than one.
 
 .include spice/ramp_buffer.sp
 

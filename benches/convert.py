@@ -14,8 +14,8 @@ Every window but the power bench's ends a few codes after its hit (a tail, tb/ch
 codes after the hit carry nothing, and each clock costs about 3 CPU-seconds (review R13).
 - gain: at the corner's supply and temperature (and each `at` point), with the trim held, it
   converts -0.45 V and +0.45 V and locates each transition from the top-plate difference read just
-  before every strobe (benches/channel.py, crossing_code): gain error from the located transitions,
-  never from two single codes (review R11).
+  before every strobe until the logic moves the input on (benches/channel.py, held_reads and
+  crossing_code): gain error from the located transitions, never from two single codes (review R11).
 - convert: with the trim held, three runs side by side (one core each, so that the bench's run
   stays near 10 minutes), each led by the zero-input conversion: the eight inputs from -0.4 V to
   +0.4 V, each sampled right after the opposite input's full sample (second review, case 1), and

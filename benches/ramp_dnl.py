@@ -27,8 +27,8 @@ minus 1. dnl_lsb is the worst |DNL| of the three. swing_mismatch_pct = 100 |sP -
 with sP = P(1023) - P(0) and sN = N(0) - N(1023), at RAMP_P, RAMP_N; the same at RP, RN is printed
 as array_swing_mismatch_pct.
 fs_gain_pct = 100 ((sP + sN) / (2 * 1023 * STEP) - 1) at RAMP_P, RAMP_N: the generator's untrimmed
-full-scale gain (trim code 32) against the design's step STEP = VREF * N_L / (N_S * M_REF)
-(scripts/gen_ramp.py), so that a mismatch run prints each sample's gain before the trim (review R26);
+full-scale gain (trim code 32) against the design's step STEP = VREF * (N_L + r_M) / (N_S * M_REF)
+(scripts/gen_ramp.py; r_M = R_M / R_u at tt, 27 C), so that a mismatch run prints each sample's gain before the trim (review R26);
 positive when the ramps span more than the design's.
 --compare prints dnl_agree_lsb: the largest |DNL_A(k) - DNL_B(k)| over every step k of P, N and
 P - N, with the step and the ramp where it is taken, and each file's dnl_lsb.

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Write the ramp generator's netlists: spice/ramp_array.sp, spice/vtoi_servo.sp, spice/ramp_gen.sp.
 
-The three files are generated listings (127 unary cell instances, an 86-unit series resistor, long
+The three files are generated listings (127 unary cell instances, an 87-unit series resistor, long
 port lists); the circuit and the reasons for its sizes live here, as comments copied into the files.
 Run from the project root:  python3 scripts/gen_ramp.py
 """

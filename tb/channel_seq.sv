@@ -22,7 +22,10 @@
 //
 // Input selection: sel is the index of the conversion whose input the bench's accumulator model
 // applies (the deck maps sel to a voltage). It moves to the next conversion three clocks before
-// that conversion's clock 0 (150 ns; the previous conversion's top plates are isolated then).
+// that conversion's clock 0 (150 ns), while the previous conversion still reads its last three
+// codes: its held sample follows the input through the open S1/S2 from the moment it moves, so
+// only the readings taken before that count (benches/channel.py, held_reads); the code comes from
+// the hit, which a tail of at least 4 codes puts before the move.
 // fin rises when the last conversion's result is printed: the deck stops there.
 //
 // Each conversion result is printed as a line

@@ -3,9 +3,14 @@
 A 10-bit fully differential dual-ramp column ADC hard macro in SKY130 (sky130A, 1.8 V devices) for
 the time-delay-integration line sensor of a lens-less optofluidic cell microscope. One
 current-steering ramp generator steers each of its 1023 unit currents into one of two matched
-res_high_po loads, so that a rising and a falling ramp take equal steps; each column samples Vi+
+res_high_po loads (each with a short metal part that sets the step's temperature coefficient), so
+that a rising and a falling ramp take equal steps; each column samples Vi+
 and Vi- on the top plates of two 1 pF MIM capacitors whose bottom plates ride the two ramps, and a
-three-stage preamplifier and a latch stop a shared counter's code when the top plates cross. Each
+three-stage preamplifier and a latch stop a shared counter's code when the top plates cross. The
+input must stay still from TS falling until the conversion ends; a change then couples into the
+held sample through the open sampling switches (about 4 mV of the held difference, some 4 LSB, per
+volt of input step: the gain bench's held run at tt, 1.62 V, 85 C, drawn column extracted, on
+f5f6882). Each
 ramp line carries 32 pF of MIM at the columns, which holds it steady while the 64 columns' switches
 open (docs/notes.md item 17).
 It converts at 19.49 kS/s (1026 clocks at 20 MHz) with a 1.0 V differential full scale, from 1.62

@@ -217,12 +217,30 @@ run that made it; all are schematic.
     DNL 0.0009 LSB, swings 522.7 mV. Area: 64 pF of MIM, about 32 000 um2, as a strip along the
     column row (not drawn: only the column is).
 
+18. **The gain bench read the -0.45 V crossing about a code late.** The logic moves the next
+    conversion's input three clocks before its clock 0 (tb/channel_seq.sv), while the window's last
+    three codes are still read, and the held sample follows the input through the open S1/S2: in
+    the held run at tt, 1.62 V, 85 C the top-plate difference fell by 2.8 mV at code 55 of the
+    window 36 to 57, where it should have risen by 0.8 mV. crossing_code's least-squares line took
+    those three readings in, so the -0.45 V crossing read about one code late (48.94 against 48.04
+    from the readings before the move) and every gain point about 0.1 % low; the +0.45 V
+    conversion, the last of its run, was clean. The gain row passed on that reading (ff 1.62 V
+    85 C +0.334 % printed, +0.452 % read again without the late codes). Fix: benches/channel.py
+    gives the time at which the logic moves the input (input_moves) and the readings taken before
+    it (held_reads), and benches/convert.py's located crossings fit only those (tests/test_channel.py:
+    the move's clock, the readings left out, a crossing on a waveform that falls after the move).
+    The same circuit then read outside the row (gain attempt 9 below), and the circuit was mended
+    (attempt 10).
+
 ## Gain error over supply (row gain_error)
 
 With the trim held from 1.8 V and 27 C, the gain bench read at 1.62 V 0 C / 1.62 V 85 C / 1.98 V
 0 C / 1.98 V 85 C (sign-off run on a clean clone of an earlier commit, schematic): tt +0.412 /
 +0.240 / -0.250 / -0.357 %; ss +0.356 / +0.136 / -0.185 / -0.402 %; ff +0.412 / +0.280 / -0.361 /
--0.336 %, against a +-0.4 % row. The attempts recorded:
+-0.336 %, against a +-0.4 % row. These figures and those of attempts 1 to 8 were read before
+item 18's fix, with the -0.45 V crossing about a code late: each sits about 0.1 % under what the
+circuit did (tt 1.62 V 85 C, attempt 9's circuit: +0.244 % read then, +0.341 % now). Attempts 9 and
+10 give figures read with the fix. The attempts recorded:
 
 1. Analysis: the generator's share, a DC sweep of the supply with the servo and the array at code 0
    (scratch deck, tt): IRAMP +0.22 %, the falling ramp's full swing +0.24 % from 1.62 to 1.98 V.
@@ -283,21 +301,67 @@ With the trim held from 1.8 V and 27 C, the gain bench read at 1.62 V 0 C / 1.62
    charge on the shared ramp lines at the sampling instant; the trim takes the gain back at 1.8 V,
    27 C, and the kick's change with supply and temperature is left.
 9. The line capacitors (item 17: 32 pF of MIM on each line, R_S at 86 units), all twelve points
-   (`signoff sim signoff/skydualramp.toml gain -j 6`, drawn column extracted, generator schematic;
-   trim codes 33 / 26 / 40):
+   (`signoff sim signoff/skydualramp.toml gain -j 6` on f5f6882, the gain bench with item 18's fix;
+   drawn column extracted, generator schematic; trim codes 33 / 26 / 40):
 
    | corner | 1.62 V 0 C | 1.98 V 0 C | 1.62 V 85 C | 1.98 V 85 C |
    |---|---|---|---|---|
-   | tt | -0.183 % | -0.331 % | +0.244 % | +0.083 % |
-   | ss | -0.035 % | -0.156 % | +0.320 % | +0.122 % |
-   | ff | -0.151 % | -0.313 % | +0.334 % | +0.231 % |
+   | tt | -0.079 % | -0.233 % | +0.341 % | +0.176 % |
+   | ss | +0.061 % | -0.065 % | +0.400 % | +0.204 % |
+   | ff | -0.037 % | -0.189 % | +0.452 % | +0.334 % |
 
-   Every point is within +-0.4 % (row gain_error met); four lie outside review R20's +-0.3 %. What
-   is left is mostly temperature (+0.36 to +0.49 % from 0 to 85 C at 1.62 V) and a smaller supply
-   part (-0.12 to -0.16 % from 1.62 to 1.98 V at 0 C); item 6 put +0.9 % from 0 to 85 C in the
-   column alone on ideal ramps, with the earlier switch; `make drift` on fd7781e puts +0.63 to +0.76 %
-   there (docs/crossings.md, schematic column). Not mended here.
+   ff at 1.62 V, 85 C misses the row, and ss there sits on it. What is left is mostly temperature:
+   +0.34 to +0.49 % from 0 to 85 C at 1.62 V and +0.27 to +0.52 % at 1.98 V, against -0.12 to
+   -0.20 % from 1.62 to 1.98 V. Before the fix the same circuit read 0.08 to 0.12 % lower at
+   every point (the clean-clone `.ci/run` of 3faf604) and met the row.
+10. The temperature change taken out (340aaa7). Where it lies, on scratch copies (`signoff sim` of
+    benches/crossings.toml with a changed spice/sampler.sp, schematic column, one thread a run):
+    - The sampling bench at tt, 1.8 V: the sampled difference per input volt h 1.01588 at 0 C and
+      1.02288 at 85 C (+0.69 %), the crossing's ramp volts per input volt x 1.03349 and 1.04087
+      (+0.71 %): the change is in the sample, none in the compare phase (on the drawn column,
+      extracted, at tt 1.62 V 85 C: h 1.02316, x 1.06177, against 1.01758 / 1.05654 at 1.8 V 27 C).
+    - drift_column's ramp volts per input volt at 1.62 V, 0 to 85 C at tt (as built +0.76 %):
 
+      | change to the sampler | tt | ss | ff | other |
+      |---|---|---|---|---|
+      | none | +0.76 % | +0.75 % | +0.63 % | |
+      | the PMOS halves' gate pull-up 8/0.15, or 0.5/0.15 | +0.76 %, +0.77 % | | | |
+      | NMOS halves 2 x 3/0.15 | +0.75 % | | | |
+      | PMOS halves 9/0.5 | +0.52 % | | | |
+      | NMOS 2 x 10/0.15, PMOS 8/0.55 | +0.54 % | +0.49 % | +0.44 % | Ron 3.28 kohm at ss (R7 missed) |
+      | NMOS 2 x 12/0.15, PMOS 6/0.55 | +0.43 % | +0.43 % | +0.34 % | Ron 4.10 kohm |
+      | PMOS halves' wells on their own inputs | +0.34 % | +0.50 % | +0.17 % | forward-biased drain in hold |
+      | wells switched from the input to VDD after the sample | ramp per input volt 0.983 (0 C) | | | gain lost |
+
+      So it is the PMOS halves' channel charge, in proportion to their size: with their wells at
+      VDD the low input side (0.575 V at -0.45 V) sits near their threshold, which falls with
+      temperature, so that side's charge, and the chord through both sides, grows with temperature.
+      With the wells on the inputs a plate held at code 0 (0.19 V above its 1.05 V input) drooped
+      5.4 LSB over 25.6 us at ff, 1.62 V, 85 C (0.25 LSB as built; a scratch deck like the switch
+      bench's droop with the ramps stepped after the sample); switched wells coupled the well's step
+      through the drain junction (32 mV on a plate). The PMOS halves' size is held by R7 (Ron at ss
+      over 0.55 to 1.3 V) and the hold droop (L at least 0.55; docs/notes/sampling.md), so the
+      column's own change stays.
+    - The mend: the ramp step rises with temperature by about as much. Each load R_L ends in R_M,
+      metal 1 0.5 x 143 um (about 38 ohm at tt, 27 C), whose temperature coefficient makes R_L :
+      R_S rise 0.34 % from 0 to 85 C; R_S at 87 units keeps the trim codes inside review R1's range
+      (scripts/gen_ramp.py; docs/notes/ramp.md item 25). A first try, 58 ohm with 88 units (+0.51 %),
+      read ss -0.216 % at 1.98 V, 85 C (the gain now falling with temperature there) and ff's trim
+      code 42, outside review R1's 20 to 41 (trim codes 33 / 25 / 42, every point within -0.216 to
+      +0.186 %). The applied one, all twelve points (`signoff sim signoff/skydualramp.toml gain -j 5`
+      on 340aaa7's circuit; drawn column extracted, generator schematic; trim codes 30 / 23 / 38):
+
+      | corner | 1.62 V 0 C | 1.98 V 0 C | 1.62 V 85 C | 1.98 V 85 C |
+      |---|---|---|---|---|
+      | tt | +0.030 % | -0.122 % | +0.111 % | -0.054 % |
+      | ss | +0.069 % | -0.049 % | +0.043 % | -0.149 % |
+      | ff | +0.027 % | -0.126 % | +0.198 % | +0.079 % |
+
+      Every point within +-0.2 %: a trim that lands a code (0.125 %) either way stays inside the
+      row's +-0.4 %. The convert bench on the same circuit (`--corner tt,ss,ff`): trim codes 30 / 23 / 38
+      (review R1's 20 to 41), eight_inputs 0.8 / 0.8 / 1.4 LSB at tt / ss / ff (2.4 at ff before),
+      +-0.45 V within 0.8 / 1.2 / 1.2 LSB, -0.49 V at -0.24 / -1.24 / -1.24 LSB, +-0.1 V at +102 /
+      -102 (tt, ss) and +102 / -103 (ff) about the zero-input code.
 ## The trim under mismatch (make trim-mismatch)
 
 `make trim-mismatch` on a clean clone of 4256c7d (`signoff sim signoff/skydualramp.toml
@@ -316,62 +380,38 @@ converts 0, -0.45 and +0.45 V with it held; the gain error is read from located 
 The trim codes spread 27 to 56 (sigma 14.6 codes, about 1.8 % of gain): review R26 (docs/notes/ramp.md
 items 21 to 24; pending). Sample 4 read -0.244 % after its own trim: review R27.
 
-**Review R27, the cause.** The bench now also prints the gain error's split (benches/convert.py
-trim_split): the trim run at code 32 saves the top-plate differences, so the span of its two codes
-(S) can be set against the span located from the differences (L), as the gain bench reads it; the
-formula's rounding; and the rest, the measured error less what ideal trim steps leave (step_pct:
-the trim's step at the code found, under mismatch). Under mismatch the comparator's offset puts the
-located crossing up to about 11 codes after the hit, so the located runs go 15 codes past the hit
-(a tail of 4 left one sample's crossing outside its window). On the sized servo with codes of 1/640
-(4b9dc19, `signoff sim signoff/skydualramp.toml trim_mismatch --corner tt --samples 4 -j 4`,
-schematic): step_pct -0.016 to +0.037 % (the trim's steps land where the formula says, within a
-third of a code), the rounding -0.047 to +0.079 %, and the codes' span against the located one
--0.142 to -0.049 %: S - L = +1.33, +0.84, +0.45, +0.82 codes. The same difference in the gain
-bench's held runs (codes and located crossings of +-0.45 V at a corner's supply and temperature):
-+1.03, +1.65, +0.87, +0.82 (e58f393: ff 1.62 V 85 C, ff 1.98 V 0 C, ss 1.62 V 85 C, tt 1.98 V 0 C),
-+0.69 (ff 1.98 V 0 C, a scratch copy of 8feed74 with the 800-unit trim), +1.19, +0.65, +0.97, +1.61
-(2337218, the same four points). In these 13 runs at tt, ss and ff the span of two codes read +0.45
-to +1.65 codes longer than the located span, +1.0 on average: not the quantization of two codes,
-which would spread -1 to +1 about zero, but a difference between the two ends in where the
-comparator's first high decision falls against the located crossing (in the convert bench at ss on
-e58f393 the first high decision came 1.1 codes before the located crossing at -0.45 V, 1.9 codes
-after it at 0 V and 2.4 codes after it at +0.45 V; not analysed further). The trim aims the codes'
-span at 921.6, so the located gain sits about 0.1 % low after a trim, and sample 4's -0.244 % is
-that, its quantization and its rounding together; the trim's own step error is small.
+Those gain errors, and the figures of this section before the last table, were read before the
+fix of item 18.
 
-**The mend, tried and not applied.** Aiming the codes' span at 922.6, one code over the ideal,
-puts the located span at 921.6 on average: on the sized servo (496a7d6; `signoff sim
-signoff/skydualramp.toml trim_mismatch --corner tt --samples 4 -j 4`, schematic) every sample read
-+0.048 to +0.072 % after its trim:
+**Review R27, the cause.** The bench prints the gain error's split (benches/convert.py
+trim_split): the span of the trim run's two codes at code 32 (S) against the span located from
+its top-plate differences (L), the formula's rounding, and the rest (step_pct: the trim's step at
+the code found, under mismatch); the located runs go 15 codes past the hit (12 read before the
+input moves). Read before item 18's fix, S - L came out +0.45 to +1.65 codes (+1.0 on average over
+13 runs at tt, ss and ff) and a trimmed sample's gain about 0.1 % low; a trim aimed one code long
+was tried on the sized servo (496a7d6) and not applied. That code was the bench's own: the located
+-0.45 V crossing read about a code late, so L came out a code short. Read with the fix, S - L is
++0.11 to +0.47 codes in the trim runs below, and -0.44 to +1.12 codes (+0.36 on average, about
+0.04 % of gain) in the gain bench's twelve held runs on 340aaa7 (their codes against their
+located crossings): the two codes' own quantization and a small lag of the first high decision,
+so the trim task keeps its aim at 921.6, and each trimmed sample below reads within +-0.02 %.
+
+**On the present circuit** (340aaa7, R_M in each load and R_S at 87 units; `signoff sim
+signoff/skydualramp.toml trim_mismatch --corner tt --samples 4 -j 4`, what `make trim-mismatch`
+runs, schematic generator, drawn column extracted), every sample, the miss included:
 
 | sample | trim code | span at code 32 | located span | zero-input code | -0.45 V | +0.45 V | gain error | quant / round / step |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 43 | 935 | 934.85 | 516 | 54 | 977 | +0.071 % | +0.092 / -0.031 / +0.009 % |
-| 2 | 35 | 926 | 925.27 | 512 | 51 | 973 | +0.048 % | +0.029 / -0.007 / +0.025 % |
-| 3 | 35 | 926 | 925.15 | 510 | 48 | 971 | +0.052 % | +0.017 / -0.007 / +0.041 % |
-| 4 | 28 | 918 | 917.77 | 507 | 45 | 968 | +0.072 % | +0.083 / +0.001 / -0.013 % |
+| 1 | 20 | 908 | 907.53 | 516 | 55 | 977 | +0.019 % | -0.052 / +0.025 / +0.046 % |
+| 2 | 39 | 930 | 929.72 | 513 | 52 | 973 | -0.013 % | -0.030 / +0.036 / -0.020 % |
+| 3 | 42 | 933 | 932.89 | 512 | 51 | 973 | +0.003 % | -0.012 / -0.013 / +0.028 % |
+| 4 | 65: trim miss (out of range) | 960 | - | - | - | - | - | - |
 
-With the present servo the same target would move ss's trim code from 26 to 25 (its span of 915
-reads (915 - 922.6) / 1.153 = -6.6), adding 0.125 % to ss 1.62 V 85 C's +0.320 % (docs/notes.md,
-gain attempt 9): about +0.445 %, outside the gain row. So the task keeps the ideal target, and
-review R27 stays open with review R26 and R20 (signoff/pending, trim_mismatch).
-
-**On the final circuit** (3faf604, the servo of spice/vtoi_servo.sp, the trim aimed at 921.6;
-`signoff sim signoff/skydualramp.toml trim_mismatch --corner tt --samples 4 -j 4`, what `make
-trim-mismatch` runs, schematic), every sample, the miss included:
-
-| sample | trim code | span at code 32 | located span | zero-input code | -0.45 V | +0.45 V | gain error | quant / round / step |
-|---|---|---|---|---|---|---|---|---|
-| 1 | 65: trim miss (out of range) | 960 | - | - | - | - | - | - |
-| 2 | 48 | 940 | 939.72 | 512 | 51 | 973 | -0.017 % | -0.030 / -0.003 / +0.016 % |
-| 3 | 35 | 925 | 924.28 | 510 | 48 | 970 | -0.056 % | -0.078 / -0.006 / +0.028 % |
-| 4 | 23 | 911 | 910.14 | 507 | 46 | 968 | -0.106 % | -0.095 / -0.026 / +0.014 % |
-
-Sample 1's ramps span 4.2 % short at code 32 (960 codes for 921.6): it needs code 65, past the
-trim's 63, and the task reports the miss and leaves the trim at 32 (the bench then stops: no
-trimmed figure exists). That is review R26 on one die in four. The three trimmed samples convert
-+-0.45 V within 1.2 LSB; their gain after trim reads -0.02 to -0.11 %, the codes' span over the
-located one by +0.28 to +0.86 codes, the trim's steps within +0.03 %.
+Sample 4's ramps span 4.2 % short at code 32 (960 codes for 921.6): it needs code 65, past the
+trim's 63; the task reports the miss and leaves the trim at 32, and the bench stops (no trimmed
+figure exists). That is review R26 on one die in four. The three trimmed samples convert +-0.45 V
+within 0.8 LSB and read -0.013 to +0.019 % of gain after their trim. (The samples' spans at code 32 are
+not those of the earlier run of the same seed on 3faf604, 960 / 940 / 925 / 911; not analysed.)
 
 ## The full-length conversion (make full-length)
 

@@ -341,10 +341,24 @@ corner for Newton in the array too.
     column's (+0.63 to +0.76 % from 0 to 85 C, review R20), and the gain row, which the
     specification holds, had no room for the difference. So spice/vtoi_servo.sp stays as it was and
     review R26's row stays pending with these three attempts; the sized servo waits for the
-    column's gain made flat in temperature (review R20).
+    column's gain made flat in temperature (review R20). (These gain figures were read before the gain
+    bench's fix of docs/notes.md item 18, which read every point about 0.1 % low.)
 
     The trim windows were judged for the sized servo: at 4 sigma of 0.65 % each end moves 12.0
     codes; with the column's offset at 4 sigma (2.652 mV at ss, 10.9 LSB) in quadrature, 16.2 codes;
     a corner whose code is at review R1's limit adds up to 5.2 codes (9 codes of 0.125 % on half the
     span): 21.4 codes, inside the 29 that a +-32-code window counts before its first counted code.
     With the present servo (sigma about 1.9 %) a die at 3 sigma reaches a window's edge.
+
+25. **The step's temperature coefficient, set by design (R_M).** The column's sampled gain rises
+    with temperature (docs/notes.md, gain error over supply, attempt 10), and with the trim held from
+    27 C the converter's gain rose 0.27 to 0.52 % from 0 to 85 C. Each load now ends in R_M, metal 1
+    0.5 x 143 um (about 38 ohm at tt, 27 C), whose temperature coefficient (3.2e-3/K against
+    res_high_po's 0.51e-3/K) makes R_L : R_S, and so the step, rise 0.34 % from 0 to 85 C (a DC run of
+    the two resistors in the kit's tt models); R_S went from 86 to 87 units so that the trim codes
+    stay inside review R1's 20 to 41 with R_M's corner spread (+-15 % of its sheet resistance,
+    +-0.23 % of step). Ramp and servo benches on 340aaa7 (`signoff sim signoff/skydualramp.toml
+    servo ramp --corner tt,ss,ff --samples 0`, schematic): DNL 0.00084 LSB at most, swings equal
+    (525.4 / 524.6 / 526.4 mV at tt / ss / ff), trim step 0.131 % at most, servo phase margin 76.5
+    deg at least, start-up 4.54 us at most; the gain bench's twelve points and the trim codes are in
+    docs/notes.md (gain attempt 10).
