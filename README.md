@@ -37,20 +37,20 @@ to 1.98 V and 0 to 85 C.
 ## Results
 
 The tables below are those that `.ci/run` printed (spec/table.md of build/signoff/skydualramp and
-build/signoff/column) on a clean clone of commit 3faf604 with an empty HOME, on 8 cores, on
-2026-12-25: 44 minutes in all, 312.3 CPU-minutes of benches in 83 runs, the longest run 15.3
-minutes (`make times`). The commits after 3faf604 add documents (docs/, README, the reasons in
-signoff/pending) and one edit of scripts/gen_ramp.py that leaves the generated netlists byte for
-byte as they were, with the planted fault's patch context to match (f1def61; the fault, run alone
-with `signoff run signoff/skydualramp.toml --only faults`, read trim_step 7.35 % and was caught):
-no circuit, bench or row. The channel simulates the drawn
+build/signoff/column) on a clean clone of commit 397962a with an empty HOME, on 8 cores, on
+2026-12-25: 49 minutes in all, 345.4 CPU-minutes of benches in 83 runs, the longest run 14.1
+minutes (`make times`). The commits after 397962a add documents only (README, docs/, the reasons
+in signoff/pending). The channel simulates the drawn
 column, extracted (capacitance only), with the ramp generator's blocks as schematics (signoff's
 status says "schematic" wherever a run holds a block not yet drawn). Of the channel's five open
 rows, four are the model's, the logic bench's and the flow's, none of them built yet; the fifth is
-review R26's bar on the generator's untrimmed gain over mismatch (2.01 % against 0.65 %), with
-three recorded attempts in signoff/pending. The noise row reads the noise bench of review R28,
-which counts the ramp lines' noise frozen into the sample and at the decision near both ends of
-the ramp.
+review R26's bar on the generator's untrimmed gain over mismatch (1.85 % against 0.65 %), with
+three recorded attempts in signoff/pending. The gain bench locates each crossing from the
+top-plate differences read before the logic moves the input on (docs/notes.md item 18), and each
+load of the generator ends in a short metal resistor whose temperature coefficient takes out the
+column's rise of gain with temperature (docs/notes.md, gain attempt 10). The noise row reads the
+noise bench of review R28, which counts the ramp lines' noise frozen into the sample and at the
+decision near both ends of the ramp.
 
 The channel (signoff/skydualramp.toml, kind models), verdict SIGNOFF OPEN:
 
@@ -58,21 +58,21 @@ The channel (signoff/skydualramp.toml, kind models), verdict SIGNOFF OPEN:
 |---|---|---|---|---|---|---|---|
 | input-referred offset, sigma over a fixed-seed mismatch run | at most 2.7 | 2.652 | mV | ss, sigma of 30 samples | 2.652 | 2.652 | met |
 | every sample resolves +-0.5 LSB about its own offset: input step to valid held output | at most 12 | 11.374 | ns | ss sample 25 | 11.184 | 11.374 | met |
-| worst \|DNL\| over all 1024 codes of the rising ramp, the falling ramp and their difference | at most 0.7 | 0.00086294 | LSB | ss | 0.00022456 | 0.00086294 | met on the schematic |
-| the same over a fixed-seed mismatch run; every sample holds | at most 0.7 | 0.13945 | LSB | tt sample 8 | 0.082807 | 0.13945 | met on the schematic |
-| rising and falling full-scale swings agree | at most 1 | 1.0691e-08 | % | ff | 0 | 1.0691e-08 | met on the schematic |
-| the same over a fixed-seed mismatch run; every sample holds | at most 1 | 0.53012 | % | tt sample 16 | 0.0026978 | 0.53012 | met on the schematic |
-| gain error at every supply and temperature with the trim held from 1.8 V and 27 C | at least -0.4, at most 0.4 | 0.3341 | % | ff temp=85 vdd=1.62 | -0.3314 | 0.3341 | met on the schematic |
-| largest change of the ramp current for one trim code, over all 64 codes | at most 0.25 | 0.13057 | % | ff | 0.13019 | 0.13057 | met on the schematic |
+| worst \|DNL\| over all 1024 codes of the rising ramp, the falling ramp and their difference | at most 0.7 | 0.00083737 | LSB | ss | 0.00022214 | 0.00083737 | met on the schematic |
+| the same over a fixed-seed mismatch run; every sample holds | at most 0.7 | 0.16047 | LSB | tt sample 13 | 0.084916 | 0.16047 | met on the schematic |
+| rising and falling full-scale swings agree | at most 1 | 0 | % | tt | 0 | 0 | met on the schematic |
+| the same over a fixed-seed mismatch run; every sample holds | at most 1 | 0.58587 | % | tt sample 15 | 0.023453 | 0.58587 | met on the schematic |
+| gain error at every supply and temperature with the trim held from 1.8 V and 27 C | at least -0.4, at most 0.4 | 0.1981 | % | ff temp=85 vdd=1.62 | -0.1494 | 0.1981 | met on the schematic |
+| largest change of the ramp current for one trim code, over all 64 codes | at most 0.25 | 0.13058 | % | ff | 0.13019 | 0.13058 | met on the schematic |
 | conversions of -0.45 V and +0.45 V after the trim and after subtracting the zero-input code | at most 4 | 0.8 | LSB | tt | 0.8 | 0.8 | met on the schematic |
-| eight differential inputs from -0.4 V to +0.4 V after the trim and after subtracting the zero-input code | at most 4 | 2.4 | LSB | ff | 0.8 | 2.4 | met on the schematic |
-| input-referred noise, an estimate from .noise plus kT/C | at most 0.45 | 0.26449 | mV rms | ss temp=85 | 0.2329 | 0.26449 | met on the schematic |
+| eight differential inputs from -0.4 V to +0.4 V after the trim and after subtracting the zero-input code | at most 4 | 1.4 | LSB | ff | 0.8 | 1.4 | met on the schematic |
+| input-referred noise, an estimate from .noise plus kT/C | at most 0.45 | 0.26565 | mV rms | ss temp=85 | 0.23374 | 0.26565 | met on the schematic |
 | each ramp buffer under full column load | at least 55 | 68.794 | deg | ss | 68.794 | 70.521 | met on the schematic |
 | a one-LSB ramp step settles to 0.25 LSB under full column load | at most 20 | 15.826 | ns | ss | 14.014 | 15.826 | met on the schematic |
-| loop phase margin of the V-to-I servo | at least 55 | 76.779 | deg | ff | 76.779 | 80.89 | met on the schematic |
-| from the supply ramp's end until the ramp current is within 0.5% of its final value | at most 10 | 4.4974 | us | ss | 3.1875 | 4.4974 | met on the schematic |
+| loop phase margin of the V-to-I servo | at least 55 | 76.545 | deg | ff | 76.545 | 80.63 | met on the schematic |
+| from the supply ramp's end until the ramp current is within 0.5% of its final value | at most 10 | 4.5399 | us | ss | 3.2153 | 4.5399 | met on the schematic |
 | column_power | at most 300 | 257.37 | uW | tt | 257.37 | 257.37 | met on the schematic |
-| ramp_power | at most 8 | 3.3209 | mW | tt | 3.3209 | 3.3209 | met on the schematic |
+| ramp_power | at most 8 | 3.3147 | mW | tt | 3.3147 | 3.3147 | met on the schematic |
 | the real-number model, with block parameters simulated at the same corner, against transistor codes | at most 1 |  | LSB |  |  |  | not measured |
 | worst \|INL\| over all codes, on the model | at most 2 |  | LSB |  |  |  | not measured (stretch) |
 | coherent 1.32 kHz sine at 19.49 kS/s, on the model | at least 56 |  | dB |  |  |  | not measured (stretch) |
@@ -80,13 +80,13 @@ The channel (signoff/skydualramp.toml, kind models), verdict SIGNOFF OPEN:
 | outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup and hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | routing, DRC and antenna violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
-| R1: the trim code found at each corner lies inside 20 to 41: from there the trim (codes 0 to 63 of 1/800) reaches +-4 sigma of review R26's 0.65 % both ways | at least 20, at most 41 | 40 |  | ff | 26 | 40 | met on the schematic |
-| R26: the generator's untrimmed full-scale gain (trim code 32) over the ramp bench's mismatch samples: sigma at most 0.65 %, so that +-4 sigma lies inside the trim's range from review R1's codes | at most 0.65 | 2.0145 | % | tt, sigma of 16 samples | 2.0145 | 2.0145 | missed on the schematic |
+| R1: the trim code found at each corner lies inside 20 to 41: from there the trim (codes 0 to 63 of 1/800) reaches +-4 sigma of review R26's 0.65 % both ways | at least 20, at most 41 | 23 |  | ss | 23 | 38 | met on the schematic |
+| R26: the generator's untrimmed full-scale gain (trim code 32) over the ramp bench's mismatch samples: sigma at most 0.65 %, so that +-4 sigma lies inside the trim's range from review R1's codes | at most 0.65 | 1.8513 | % | tt, sigma of 16 samples | 1.8513 | 1.8513 | missed on the schematic |
 | R2: the 0.26 V ramp-start jump under full load settles to 0.25 LSB before the first counted strobe | at most 175 | 50.42 | ns | tt | 44.457 | 50.42 | met on the schematic |
-| R2: -0.49 V converts (code about 10) within the conversion rows' 4 LSB, after the jump and blanking | at least -4, at most 4 | -2.24 | LSB | ff | -2.24 | -0.24 | met on the schematic |
+| R2: -0.49 V converts (code about 10) within the conversion rows' 4 LSB, after the jump and blanking | at least -4, at most 4 | -1.24 | LSB | ss | -1.24 | -0.24 | met on the schematic |
 | R4: +0.1 V reads +102 within 1 LSB about the zero-input code | at least 101.4, at most 103.4 | 102 |  | tt | 102 | 102 | met on the schematic |
 | R4: -0.1 V reads -102 within 1 LSB about the zero-input code | at least -103.4, at most -101.4 | -103 |  | ff | -103 | -102 | met on the schematic |
-| R5: the ramp lines' differential error at TS falling, against their settled value, at +-0.45 V | at most 0.1 | 0.0267 | LSB | ss | 0.0141 | 0.0267 | met on the schematic |
+| R5: the ramp lines' differential error at TS falling, against their settled value, at +-0.45 V | at most 0.1 | 0.0266 | LSB | ss | 0.0141 | 0.0266 | met on the schematic |
 | R5: the sampling kick of 64 columns settles to 0.1 LSB before TS falls (buffer bench load) | at most 75 | 64.759 | ns | ss | 47.721 | 64.759 | met on the schematic |
 | R6: smallest Vds - Vdsat of the column's saturated devices | at least 50 | 118.12 | mV | ss | 118.12 | 118.12 | met |
 | R6: smallest Vds - Vdsat of the buffer's saturated devices | at least 50 | 54.239 | mV | ss | 54.239 | 54.239 | met on the schematic |

@@ -357,8 +357,8 @@ circuit did (tt 1.62 V 85 C, attempt 9's circuit: +0.244 % read then, +0.341 % n
       | ss | +0.069 % | -0.049 % | +0.043 % | -0.149 % |
       | ff | +0.027 % | -0.126 % | +0.198 % | +0.079 % |
 
-      Every point within +-0.2 %: a trim that lands a code (0.125 %) either way stays inside the
-      row's +-0.4 %. The convert bench on the same circuit (`--corner tt,ss,ff`): trim codes 30 / 23 / 38
+      Every point within +-0.2 % (the clean-clone `.ci/run` of 397962a read the same twelve
+      figures): a trim that lands a code (0.125 %) either way stays inside the row's +-0.4 %. The convert bench on the same circuit (`--corner tt,ss,ff`): trim codes 30 / 23 / 38
       (review R1's 20 to 41), eight_inputs 0.8 / 0.8 / 1.4 LSB at tt / ss / ff (2.4 at ff before),
       +-0.45 V within 0.8 / 1.2 / 1.2 LSB, -0.49 V at -0.24 / -1.24 / -1.24 LSB, +-0.1 V at +102 /
       -102 (tt, ss) and +102 / -103 (ff) about the zero-input code.
