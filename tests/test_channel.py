@@ -81,11 +81,16 @@ def test_located_crossing_ignores_the_reads_after_the_input_moved(tmp_path):
     convs = [ch.Conversion(-0.45, 33, 24, 8), ch.Conversion(0.45, 957, 24, 8)]
     runs = [24, 24]
     moves = ch.input_moves(convs, runs)
-    rows = []
-    for k, code, when in ch.strobe_reads(convs, runs):
+
+    def held(k, code, when):
         diff = 0.97e-3 * (code - (48.04, 972.3)[k])
         if moves[k] is not None and when >= moves[k]:
-            diff = 0.97e-3 * (code - 48.04) - 2.8e-3 * (code - 53)
+            diff -= 2.8e-3 * (code - 53)
+        return diff
+
+    rows = []
+    for k, code, when in ch.strobe_reads(convs, runs):
+        diff = held(k, code, when)
         rows.append((when, 0.8 + diff / 2, 0.8 - diff / 2))
     rows = [(0.0, *rows[0][1:])] + rows + [(rows[-1][0] + 1e-9, *rows[-1][1:])]
     names = f"time v({ch.TOP_N}) v({ch.TOP_P})"
@@ -93,8 +98,7 @@ def test_located_crossing_ignores_the_reads_after_the_input_moved(tmp_path):
     cross = convert.located_crossings(tmp_path, convs, runs)
     assert cross == pytest.approx([48.04, 972.3], abs=1e-4)
     # the fit over every read would have put the first crossing late
-    first = [(code, 0.97e-3 * (code - 48.04) if when < moves[0] else 0.97e-3 * (code - 48.04) - 2.8e-3 * (code - 53))
-             for k, code, when in ch.strobe_reads(convs, runs) if k == 0 and code >= 36]
+    first = [(code, held(k, code, when)) for k, code, when in ch.strobe_reads(convs, runs) if k == 0 and code >= 36]
     assert ch.crossing_code([c for c, _ in first], [d for _, d in first])[0] > 48.3
     (tmp_path / "tops.dat").write_text(" " + names + "\n" + f" 0 0.8 0.8\n 1e-9 0.8 0.8\n")
     with pytest.raises(ch.ChannelError):      # the file ends before the reads
