@@ -39,8 +39,10 @@ to 1.98 V and 0 to 85 C.
 The tables below are those that `.ci/run` printed (spec/table.md of build/signoff/skydualramp and
 build/signoff/column) on a clean clone of commit 397962a with an empty HOME, on 8 cores, on
 2026-12-25: 49 minutes in all, 345.4 CPU-minutes of benches in 83 runs, the longest run 14.1
-minutes (`make times`). The commits after 397962a add documents only (README, docs/, the reasons
-in signoff/pending). The channel simulates the drawn
+minutes (`make times`). The commits after 397962a add documents (README, docs/, the reasons in
+signoff/pending) and one edit of tests/test_channel.py that builds a test's waveform in one place
+with the same assertions (its file's 18 tests passed alone, not in a CI run). The channel simulates
+the drawn
 column, extracted (capacitance only), with the ramp generator's blocks as schematics (signoff's
 status says "schematic" wherever a run holds a block not yet drawn). Of the channel's five open
 rows, four are the model's, the logic bench's and the flow's, none of them built yet; the fifth is
