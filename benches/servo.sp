@@ -12,8 +12,8 @@
 * IINJ = 1 (i_f through VINJ into FB, i_r from the servo's output into S). Every pole of the loop is
 * in the circuit (op-amp, MP0 with R_S and its parasitics, Cc and Rz, the wire).
 * Start-up: VDD ramps 0 to vdd in 1 us; the IB current, VREF and the TRIM inputs (code 32) ramp with
-* it; IRAMP (the sum of the servo's output mirror drain currents, the current it sinks from the
-* array) is followed to 12 us; startup_us = last time |IRAMP/IRAMP(12 us) - 1| > 0.5 %, minus 1 us.
+* it; the current that the array steers (v(RP) + v(RN)) is followed to 50 us; startup_us = the last
+* time it lies outside 0.5 % of its settled value, minus 1 us (the section's own comment below).
 * Trim: a DC sweep of the trim code 0..63 (a behavioural decoder in the bench drives TRIM0..5 through
 * 1 kohm); trim_step_pct = largest |I(code+1)/I(code) - 1| in %.
 .param tr=1u
@@ -151,8 +151,6 @@ if h < hmin
 end
 let hmv = 1000*hmin
 echo "headroom_mv = $&hmv"
-let iop = @m.xs.xloop.xmnoc.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xs.xloop.xmntc0.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xs.xloop.xmntc1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xs.xloop.xmntc2.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xs.xloop.xmntc3.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xs.xloop.xmntc4.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xs.xloop.xmntc5.msky130_fd_pr__nfet_01v8_lvt[id]
-set iopv = $&iop
 * ---- loop gain, Tian double injection ----
 alter vinj acmag = 1
 alter iinj acmag = 0
@@ -182,27 +180,63 @@ echo "ugb_mhz = $&ugbm"
 let pmv = pm
 echo "pm_deg = $&pmv"
 * ---- start-up from the supply ramp ----
-alter vinj acmag = 0
-alter iinj acmag = 0
-save @m.xs.xloop.xmnoc.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs.xloop.xmntc0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs.xloop.xmntc1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs.xloop.xmntc2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs.xloop.xmntc3.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs.xloop.xmntc4.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs.xloop.xmntc5.msky130_fd_pr__nfet_01v8_lvt[id] v(xs.s) v(iramp)
-tran 10n 12u uic
-let ir = @m.xs.xloop.xmnoc.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xs.xloop.xmntc0.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xs.xloop.xmntc1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xs.xloop.xmntc2.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xs.xloop.xmntc3.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xs.xloop.xmntc4.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xs.xloop.xmntc5.msky130_fd_pr__nfet_01v8_lvt[id]
-let ifin = ir[length(ir)-1]
-let err = abs(ir/ifin - 1) - 0.005
-meas tran t_settle when err=0 cross=last
-let su = (t_settle - 1e-6)*1e6
-* the end of the transient must be the DC operating point (settled, and not another state)
-let iopd = $iopv
-let dev = abs(ifin/iopd - 1)
-if dev < 0.005
-  echo "startup_us = $&su"
-else
-  echo "startup: IRAMP at 12 us is not the DC operating point (off by more than 0.5 %): no figure"
+* The ramp current that the array steers, read as v(rp) + v(rn): the two loads are equal, so the sum
+* of their voltages is the array's whole current (every unit and both pedestals) times R_L. Its
+* settled value is the operating point of the same circuit. From every node at 0 V (uic), with the
+* supply, IB, VREF and the trim inputs ramping over the first 1 us, the transient runs to 50 us
+* (Gear's rule: the trapezoidal rule rings on IRAMP's pin current at the 10 ns step).
+* startup_us = the last time the current lies outside 0.5 % of its value at 50 us, less the 1 us of
+* the supply ramp. No figure unless the current has settled by 50 us: its last 5 us move it less
+* than 0.05 % (a tenth of the band), and its end is the operating point within 0.1 %.
+op
+let iarr_op = v(rp) + v(rn)
+set iarr_opv = $&iarr_op
+save v(rp) v(rn) v(iramp)
+option method=gear
+tran 10n 50u uic
+option method=trap
+let ia = v(rp) + v(rn)
+let tm = time
+let n = length(ia)
+let ifin = ia[n-1]
+meas tran ia_m5 find ia at=45u
+let drift = abs(ifin/ia_m5 - 1)
+let dev = abs(ifin/$iarr_opv - 1)
+* the last point outside the band, from the end backwards
+let k = n - 1
+let kout = -1
+while k > 0
+  let e = abs(ia[k]/ifin - 1)
+  if e > 0.005
+    let kout = k
+    break
+  end
+  let k = k - 1
 end
-let ifin_ua = ifin*1e6
-echo "iramp_end_ua = $&ifin_ua"
+if drift > 0.0005
+  echo "startup: the ramp current still moves at 50 us (by more than 0.05 % over its last 5 us): no figure"
+else
+  if dev > 0.001
+    echo "startup: the ramp current at 50 us is not the operating point (off by more than 0.1 %): no figure"
+  else
+    if kout < 0
+      echo "startup: the ramp current never left the band: no figure"
+    else
+      let e0 = abs(ia[kout]/ifin - 1) - 0.005
+      let e1 = abs(ia[kout+1]/ifin - 1) - 0.005
+      let tset = tm[kout] + (tm[kout+1] - tm[kout])*e0/(e0 - e1)
+      let su = (tset - 1e-6)*1e6
+      echo "startup_us = $&su"
+    end
+  end
+end
+meas tran vg10 find v(iramp) at=11u
+echo "iramp_node_10us_v = $&vg10"
+let vgend = v(iramp)[n-1]
+echo "iramp_node_end_v = $&vgend"
 * ---- trim: DC sweep of the code ----
-save all
+* the pin current: the servo's output cascodes' channel currents
+save all @m.xs.xloop.xmnoc.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs.xloop.xmntc0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs.xloop.xmntc1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs.xloop.xmntc2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs.xloop.xmntc3.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs.xloop.xmntc4.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs.xloop.xmntc5.msky130_fd_pr__nfet_01v8_lvt[id]
 dc vtrim 0 63 1
 let itr = @m.xs.xloop.xmnoc.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xs.xloop.xmntc0.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xs.xloop.xmntc1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xs.xloop.xmntc2.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xs.xloop.xmntc3.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xs.xloop.xmntc4.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xs.xloop.xmntc5.msky130_fd_pr__nfet_01v8_lvt[id]
 let r = itr[1,63]/itr[0,62] - 1
