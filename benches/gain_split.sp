@@ -5,13 +5,15 @@
 * high (code 1023), each solved as an operating point. Buffers are left out: they add no step.
 * Figures, in % (each 0 for the design's ideal ratios):
 *   gain_pct    the differential full-scale swing at RP, RN, (RP - RN)(1023) - (RP - RN)(0), against
-*               2 * 1023 design steps, VREF * N_L / (N_S * M_REF) = 0.5 * 3 / (86 * 34) V
+*               2 * 1023 design steps, VREF * K * (N_L + r_M) / (N_S * M_REF)
+*               = 0.5 * 4 * 3.0462 / (87 * 136) V (spice/ramp_array.sp; r_M = R_M / R_u at tt, 27 C)
 *   opamp_pct   V(S) / VREF - 1: the op-amp's offset, on VREF
-*   mp_pct      I(MP1) / I(MP0) - 1: the copy outside the loop
+*   mp_pct      I(MP1) / (4 I(MP0)) - 1: the copy outside the loop (MP1 is four copies of MP0)
 *   mir_pct     IRAMP / I(MP1) - 1: the output mirror's ratio at code 32 (768 + 32 : 800)
-*   arr_pct     the current that the 1023 units steer, against 1023/34 of IRAMP: the array against
-*               its 34-unit reference diode
-*   rl_pct      R_L (the mean of the pair, from its swing and current) against 3/86 of R_S
+*   arr_pct     the current that the 1023 units steer, against 1023/136 of IRAMP: the array against
+*               its 136-unit reference diode
+*   rl_pct      R_L with R_M (the mean of the pair, from its swing and current) against 3.0462/87 of
+*               R_S (R_M's temperature coefficient moves it: it is meant to, spice/ramp_array.sp)
 * gain_pct is about the sum of the other five. VREF is ideal here (the bench's source).
 vdd vdd 0 {vdd}
 ib vdd ib 10u
@@ -56,17 +58,17 @@ let rn1 = v(rn)
 let irp1 = @r.xa.xrlp3.rbody[i]
 let irn1 = @r.xa.xrln3.rbody[i]
 let swing = (rp1 - rn1) - (op1.rp0 - op1.rn0)
-let gain_pct = 100 * (swing / (2 * 1023 * 0.5 * 3 / (86 * 34)) - 1)
+let gain_pct = 100 * (swing / (2 * 1023 * 0.5 * 4 * 3.0462 / (87 * 136)) - 1)
 let opamp_pct = 100 * (op1.vs / 0.5 - 1)
 let rs = op1.vs / abs(op1.i0)
-let mp_pct = 100 * (abs(op1.i1 / op1.i0) - 1)
+let mp_pct = 100 * (abs(op1.i1 / (4 * op1.i0)) - 1)
 let mir_pct = 100 * (abs(op1.ir / op1.i1) - 1)
 let dip = abs(irp1 - op1.irp0)
 let din = abs(irn1 - op1.irn0)
-let arr_pct = 100 * ((dip + din) / 2 / (abs(op1.ir) * 1023 / 34) - 1)
+let arr_pct = 100 * ((dip + din) / 2 / (abs(op1.ir) * 1023 / 136) - 1)
 let rlp = (rp1 - op1.rp0) / dip
 let rln = (op1.rn0 - rn1) / din
-let rl_pct = 100 * ((rlp + rln) / 2 / (rs * 3 / 86) - 1)
+let rl_pct = 100 * ((rlp + rln) / 2 / (rs * 3.0462 / 87) - 1)
 echo "gain_pct = $&gain_pct"
 echo "opamp_pct = $&opamp_pct"
 echo "mp_pct = $&mp_pct"

@@ -38,6 +38,7 @@ Where a row of the project's own configuration gates the finding, its name is gi
 | R27 | sample 4 of `make trim-mismatch` read -0.244 % of gain after its own trim (a step was 0.125 %) | the trim_mismatch bench prints the gain error's split by cause (benches/convert.py trim_split, tests/test_trim_split.py): the two codes' span against the span located from the top-plate differences at code 32, the formula's rounding, and the rest (the trim's step at the code found, under mismatch). The cause was the bench's own reading: the located -0.45 V crossing took in readings made after the input moved and came out about a code late (docs/notes.md item 18); read with the fix, the two spans agree within half a code and the trim keeps its aim at 921.6 | `make trim-mismatch` on 340aaa7 (4 samples at tt, schematic; docs/notes.md): sample 4 a trim miss (span 960 at code 32, code 65: review R26); samples 1 to 3 trim codes 20 / 39 / 42, gain after trim +0.019 / -0.013 / +0.003 %, +-0.45 V within 0.8 LSB, the codes' span over the located one by +0.11 to +0.47 codes | fixed |
 | R28 | the noise bench counted the generator once: its noise frozen into the sample left out, code 512 only | benches/noise.sp: the lines' noise frozen into the sample (a column tracking on the generator's lines at code 512 under the channel's line load, against the same on ideal lines) and at the decision at codes 16, 512 and 1007; the worst code's power sum is input_mv (docs/notes/noise_sampled.md; tests/test_column_benches.py, test_noise_*) | input_noise 0.266 mV at worst (ss, 85 C, noise bench, drawn column extracted, clean-clone `.ci/run` of 397962a), the worst code 1007 | input_noise met; review R17's balance re-judged (not met) |
 | gain read | fit took readings after the input moved: gain about 0.1 % low | readings before the move only (tests/test_channel.py); R_M in each load (docs/notes.md item 18, attempt 10) | -0.149 to +0.198 % (`.ci/run` of 397962a) | fixed |
+| start-up | bench read the servo's pin, not the array: ramp current took 27 to 35 us | reads v(RP) + v(RN) (tests/test_servo_startup.py); start-up path, 136-unit reference (docs/notes/ramp.md item 26) | 5.81 to 6.70 us (servo bench, tt, ss, ff) | fixed |
 | redraw | the preamp's gates and stage-1 outputs not drawn alike (GP 33.2 fF to VSS against GN 20.7; A1P and A1N 2.9 fF apart) | layout/column.py draws GP/GN and A1P/A1N as mirror images with the same neighbours; scripts/pair_caps.py prints a pair's extracted capacitances side by side (docs/notes/column.md item 24) | GP/GN 46.09 / 46.11 fF in all, A1P/A1N 70.39 / 69.67 fF (scripts/pair_caps.py on the column's extraction); the column's sign-off SIGNOFF PASS: KLayout and Magic DRC, netgen LVS, extraction, resolve 10.34 / 11.25 / 10.00 ns at tt / ss / ff, pitch 10 um (clean-clone `.ci/run` of 397962a); the PNG redrawn by `make layout-plot` | fixed |
 | case 1 | TS from a falling-edge register gives 50 ns of sampling | TS = a rising-edge register (clock 0) OR a falling-edge one (clock 0 falling to clock 1 falling): high from 0 to 75 ns, glitch-free (rtl/adc_ctrl.sv; since review R21 it runs to clock 2 falling, 125 ns); the convert bench samples each +-input right after its opposite's full sample | TS rose at 51.6 ns and fell at 127.3 ns for a clock 0 at 50 ns (logic-only d_cosim deck, scratch); eight inputs within 0.8 LSB at tt in that order (convert bench, tt) | fixed |
 | case 2 | trim range centred on a ratio that counts the preamp gates | a_nom from the top-plate capacitance without the gates (0.985), the ratio built from it; since the ramp lines' capacitors the ratio follows the step that the channel needs (R1, R_S at 87 units with R_M); the trim code must lie in 20 to 41 (review R26) | trim code 30 at tt, 23 at ss, 38 at ff (convert bench, clean-clone `.ci/run` of 397962a) | fixed at every corner |

@@ -362,3 +362,29 @@ corner for Newton in the array too.
     (525.4 / 524.6 / 526.4 mV at tt / ss / ff), trim step 0.131 % at most, servo phase margin 76.5
     deg at least, start-up 4.54 us at most; the gain bench's twelve points and the trim codes are in
     docs/notes.md (gain attempt 10).
+
+26. **The ramp current took 27 to 35 us after power-up, and the servo bench read something else.**
+    Row servo_startup asks that the ramp current be within 0.5 % of its final value 10 us after the
+    supply ramp. The servo bench read the sum of the servo's output cascodes' channel currents,
+    which the loop sets within 5 us wherever the array's gate node IRAMP (G) lies, against its value
+    at 12 us, and printed 3.2 to 4.5 us (the start-up figures of items 22 and 25 and of
+    docs/notes/buffer.md are that reading). Cause: while the supply ramps, G is carried up with VDD
+    (the units' gates couple to their sources and wells), so the reference and every unit are off;
+    only the servo's sink of 6 to 8 uA brings G's 300 pF down, and once the reference conducts G
+    settles with C(G) / gm(reference diode), 2.6 to 2.8 us at every corner with 34 units at 6.9 uA.
+    The bench now reads the current that the array steers, v(RP) + v(RN) at code 512, from the same
+    cold start to 50 us with Gear's rule, against its settled value (tests/test_servo_startup.py):
+    30.8 / 34.5 / 27.4 us at tt / ss / ff on the old circuit (`signoff sim signoff/skydualramp.toml
+    servo --corner tt,ss,ff`, schematic, on the commit that changed the bench).
+    Attempts, each with that bench at tt: a start-up path alone (three array units sense G against
+    1/64 of IB; while the units carry less than about a quarter of their current an inverter turns
+    on an NMOS 10/1 that pulls G down): 13.4 us, as G's 2.7 us time constant remains; the reference
+    at four times the current alone (136 units, MP1 four copies of MP0, the NMOS output mirror four
+    times as many units, R_B and R_N a quarter, so that every device keeps its density and the step
+    its ratio; a time constant near 0.7 us): 10.0 us. Fix: both, 6.70 / 6.61 / 5.81 us at tt / ss /
+    ff. What remains is mostly the mirror's gate node B charged by MP1 as the op-amp comes up. Other
+    figures of the same runs (schematic, one corner at a time): servo phase margin 74.7 / 76.6 /
+    73.4 deg (78.5 / 80.6 / 76.5 before), trim step 0.130 %, MPD's leakage 28 pA at ff; at tt ramp
+    power 3.389 mW (3.315 before), the ramp bench's DNL and swings met and its 16 samples' gain sigma
+    1.65 % (1.85 before: MP1 and the mirror are larger), the noise bench 0.263 mV, the convert bench
+    trim code 30 and eight inputs within 0.8 LSB. Every corner: the README's tables.
