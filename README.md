@@ -37,22 +37,23 @@ to 1.98 V and 0 to 85 C.
 ## Results
 
 The tables below are those that `.ci/run` printed (spec/table.md of build/signoff/skydualramp and
-build/signoff/column) on a clean clone of commit 397962a with an empty HOME, on 8 cores, on
-2026-12-25: 49 minutes in all, 345.4 CPU-minutes of benches in 83 runs, the longest run 14.1
-minutes (`make times`). The commits after 397962a add documents (README, docs/, the reasons in
-signoff/pending) and one edit of tests/test_channel.py that builds a test's waveform in one place
-with the same assertions (its file's 18 tests passed alone, not in a CI run). The channel simulates
-the drawn
+build/signoff/column) on a clean clone of commit c988d1d with an empty HOME, on 8 cores, on
+2026-12-26: 45 minutes in all, 292.1 CPU-minutes of benches in 83 runs, the longest run 13.3
+minutes (`make times`). The commit after c988d1d changes only documents (this README,
+docs/review.md, signoff/pending). The channel simulates the drawn
 column, extracted (capacitance only), with the ramp generator's blocks as schematics (signoff's
 status says "schematic" wherever a run holds a block not yet drawn). Of the channel's five open
 rows, four are the model's, the logic bench's and the flow's, none of them built yet; the fifth is
-review R26's bar on the generator's untrimmed gain over mismatch (1.85 % against 0.65 %), with
+review R26's bar on the generator's untrimmed gain over mismatch (1.65 % against 0.65 %), with
 three recorded attempts in signoff/pending. The gain bench locates each crossing from the
 top-plate differences read before the logic moves the input on (docs/notes.md item 18), and each
 load of the generator ends in a short metal resistor whose temperature coefficient takes out the
 column's rise of gain with temperature (docs/notes.md, gain attempt 10). The noise row reads the
 noise bench of review R28, which counts the ramp lines' noise frozen into the sample and at the
-decision near both ends of the ramp.
+decision near both ends of the ramp. The start-up row reads the current that the array steers,
+v(RP) + v(RN), from a cold start with the supply ramped in 1 us, until it stays within 0.5 % of its
+settled value (benches/servo.sp); a start-up path in the servo and a reference diode at four times
+the current bring it there in 5.8 to 6.7 us (docs/notes/ramp.md item 26).
 
 The channel (signoff/skydualramp.toml, kind models), verdict SIGNOFF OPEN:
 
@@ -60,21 +61,21 @@ The channel (signoff/skydualramp.toml, kind models), verdict SIGNOFF OPEN:
 |---|---|---|---|---|---|---|---|
 | input-referred offset, sigma over a fixed-seed mismatch run | at most 2.7 | 2.652 | mV | ss, sigma of 30 samples | 2.652 | 2.652 | met |
 | every sample resolves +-0.5 LSB about its own offset: input step to valid held output | at most 12 | 11.374 | ns | ss sample 25 | 11.184 | 11.374 | met |
-| worst \|DNL\| over all 1024 codes of the rising ramp, the falling ramp and their difference | at most 0.7 | 0.00083737 | LSB | ss | 0.00022214 | 0.00083737 | met on the schematic |
-| the same over a fixed-seed mismatch run; every sample holds | at most 0.7 | 0.16047 | LSB | tt sample 13 | 0.084916 | 0.16047 | met on the schematic |
-| rising and falling full-scale swings agree | at most 1 | 0 | % | tt | 0 | 0 | met on the schematic |
-| the same over a fixed-seed mismatch run; every sample holds | at most 1 | 0.58587 | % | tt sample 15 | 0.023453 | 0.58587 | met on the schematic |
-| gain error at every supply and temperature with the trim held from 1.8 V and 27 C | at least -0.4, at most 0.4 | 0.1981 | % | ff temp=85 vdd=1.62 | -0.1494 | 0.1981 | met on the schematic |
-| largest change of the ramp current for one trim code, over all 64 codes | at most 0.25 | 0.13058 | % | ff | 0.13019 | 0.13058 | met on the schematic |
-| conversions of -0.45 V and +0.45 V after the trim and after subtracting the zero-input code | at most 4 | 0.8 | LSB | tt | 0.8 | 0.8 | met on the schematic |
+| worst \|DNL\| over all 1024 codes of the rising ramp, the falling ramp and their difference | at most 0.7 | 0.00096068 | LSB | ss | 0.00023667 | 0.00096068 | met on the schematic |
+| the same over a fixed-seed mismatch run; every sample holds | at most 0.7 | 0.17339 | LSB | tt sample 2 | 0.069212 | 0.17339 | met on the schematic |
+| rising and falling full-scale swings agree | at most 1 | 1.7101e-08 | % | ff | 0 | 1.7101e-08 | met on the schematic |
+| the same over a fixed-seed mismatch run; every sample holds | at most 1 | 0.74417 | % | tt sample 12 | 0.0079188 | 0.74417 | met on the schematic |
+| gain error at every supply and temperature with the trim held from 1.8 V and 27 C | at least -0.4, at most 0.4 | 0.2371 | % | ff temp=85 vdd=1.62 | -0.1125 | 0.2371 | met on the schematic |
+| largest change of the ramp current for one trim code, over all 64 codes | at most 0.25 | 0.13022 | % | ff | 0.13019 | 0.13022 | met on the schematic |
+| conversions of -0.45 V and +0.45 V after the trim and after subtracting the zero-input code | at most 4 | 0.2 | LSB | tt | 0.2 | 0.2 | met on the schematic |
 | eight differential inputs from -0.4 V to +0.4 V after the trim and after subtracting the zero-input code | at most 4 | 1.4 | LSB | ff | 0.8 | 1.4 | met on the schematic |
-| input-referred noise, an estimate from .noise plus kT/C | at most 0.45 | 0.26565 | mV rms | ss temp=85 | 0.23374 | 0.26565 | met on the schematic |
+| input-referred noise, an estimate from .noise plus kT/C | at most 0.45 | 0.26774 | mV rms | ss temp=85 | 0.23528 | 0.26774 | met on the schematic |
 | each ramp buffer under full column load | at least 55 | 68.794 | deg | ss | 68.794 | 70.521 | met on the schematic |
 | a one-LSB ramp step settles to 0.25 LSB under full column load | at most 20 | 15.826 | ns | ss | 14.014 | 15.826 | met on the schematic |
-| loop phase margin of the V-to-I servo | at least 55 | 76.545 | deg | ff | 76.545 | 80.63 | met on the schematic |
-| from the supply ramp's end until the ramp current is within 0.5% of its final value | at most 10 | 4.5399 | us | ss | 3.2153 | 4.5399 | met on the schematic |
+| loop phase margin of the V-to-I servo | at least 55 | 73.355 | deg | ff | 73.355 | 76.636 | met on the schematic |
+| from the supply ramp's end until the ramp current is within 0.5% of its final value | at most 10 | 6.6958 | us | tt | 5.8085 | 6.6958 | met on the schematic |
 | column_power | at most 300 | 257.37 | uW | tt | 257.37 | 257.37 | met on the schematic |
-| ramp_power | at most 8 | 3.3147 | mW | tt | 3.3147 | 3.3147 | met on the schematic |
+| ramp_power | at most 8 | 3.3891 | mW | tt | 3.3891 | 3.3891 | met on the schematic |
 | the real-number model, with block parameters simulated at the same corner, against transistor codes | at most 1 |  | LSB |  |  |  | not measured |
 | worst \|INL\| over all codes, on the model | at most 2 |  | LSB |  |  |  | not measured (stretch) |
 | coherent 1.32 kHz sine at 19.49 kS/s, on the model | at least 56 |  | dB |  |  |  | not measured (stretch) |
@@ -83,12 +84,12 @@ The channel (signoff/skydualramp.toml, kind models), verdict SIGNOFF OPEN:
 | worst setup and hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | routing, DRC and antenna violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
 | R1: the trim code found at each corner lies inside 20 to 41: from there the trim (codes 0 to 63 of 1/800) reaches +-4 sigma of review R26's 0.65 % both ways | at least 20, at most 41 | 23 |  | ss | 23 | 38 | met on the schematic |
-| R26: the generator's untrimmed full-scale gain (trim code 32) over the ramp bench's mismatch samples: sigma at most 0.65 %, so that +-4 sigma lies inside the trim's range from review R1's codes | at most 0.65 | 1.8513 | % | tt, sigma of 16 samples | 1.8513 | 1.8513 | missed on the schematic |
+| R26: the generator's untrimmed full-scale gain (trim code 32) over the ramp bench's mismatch samples: sigma at most 0.65 %, so that +-4 sigma lies inside the trim's range from review R1's codes | at most 0.65 | 1.6535 | % | tt, sigma of 16 samples | 1.6535 | 1.6535 | missed on the schematic |
 | R2: the 0.26 V ramp-start jump under full load settles to 0.25 LSB before the first counted strobe | at most 175 | 50.42 | ns | tt | 44.457 | 50.42 | met on the schematic |
 | R2: -0.49 V converts (code about 10) within the conversion rows' 4 LSB, after the jump and blanking | at least -4, at most 4 | -1.24 | LSB | ss | -1.24 | -0.24 | met on the schematic |
 | R4: +0.1 V reads +102 within 1 LSB about the zero-input code | at least 101.4, at most 103.4 | 102 |  | tt | 102 | 102 | met on the schematic |
-| R4: -0.1 V reads -102 within 1 LSB about the zero-input code | at least -103.4, at most -101.4 | -103 |  | ff | -103 | -102 | met on the schematic |
-| R5: the ramp lines' differential error at TS falling, against their settled value, at +-0.45 V | at most 0.1 | 0.0266 | LSB | ss | 0.0141 | 0.0266 | met on the schematic |
+| R4: -0.1 V reads -102 within 1 LSB about the zero-input code | at least -103.4, at most -101.4 | -103 |  | tt | -103 | -102 | met on the schematic |
+| R5: the ramp lines' differential error at TS falling, against their settled value, at +-0.45 V | at most 0.1 | 0.0266 | LSB | ss | 0.0142 | 0.0266 | met on the schematic |
 | R5: the sampling kick of 64 columns settles to 0.1 LSB before TS falls (buffer bench load) | at most 75 | 64.759 | ns | ss | 47.721 | 64.759 | met on the schematic |
 | R6: smallest Vds - Vdsat of the column's saturated devices | at least 50 | 118.12 | mV | ss | 118.12 | 118.12 | met |
 | R6: smallest Vds - Vdsat of the buffer's saturated devices | at least 50 | 54.239 | mV | ss | 54.239 | 54.239 | met on the schematic |

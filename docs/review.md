@@ -34,11 +34,11 @@ Where a row of the project's own configuration gates the finding, its name is gi
 | R23 | the review table's figures came from runs other than the README's | every figure of R1 to R25 below that a CI bench makes is from the clean-clone run that the README's table comes from; figures that CI does not make name their own run; the listed miss of the measurement tests is re-listed as what it is (tests/test_column_benches.py: the switch bench's added-capacitor case, xfail; the comparator's two sampled-input cases plain tests again) | this table | fixed |
 | R24 | CI time: 53 minutes on 8 cores, 359 CPU-minutes, against the 45-minute bar, with the model and the flow still to come | the ramp bench's sweep in one step a code (1027 points in place of 2943); the trim in +-12-code windows measured and not taken (it moved the trim code by 1 at ss and 2 at ff); the trim shared between benches not applied (benches share no results) | 49 minutes, 345.4 CPU-minutes in 83 runs, the longest run 14.1 minutes (clean-clone `.ci/run` of 397962a; 44 minutes and 312.3 CPU-minutes on 3faf604, 49 and 339.9 on fd7781e, 53 and 359 on c140ce3) | open: over the 45-minute bar and 200 CPU-minutes (signoff/pending, ci_time) |
 | R25 | the latch's reset did not force COMP low (COMP followed SA while RST was high) | COMP = NOR(QB, RST) in spice/latch.sp, drawn; tests/test_latch_reset.py (spice/latch.sp alone at tt): COMP stays low under RST through three decisions, and once RST falls it follows decisions of both signs, in both orders; the earlier output stage, edited into a copy, lets COMP follow the core under RST (the test's reading sees it) | 3 passed (`python3 -m pytest -q tests/test_latch_reset.py`, schematic latch) | fixed |
-| R26 | the trim's range over mismatch: `make trim-mismatch` found codes 27 to 56 over 4 samples; the generator's untrimmed gain, sigma 1.92 % over the ramp bench's 16 samples, against a trim of x0.96 to x1.039 | the ramp bench prints each sample's untrimmed gain (`fs_gain_pct`, benches/ramp_dnl.py, tests/test_ramp_dnl.py) and `review_r26_gain_sigma` holds its sigma at 0.65 % at most, from which review R1's range is re-derived (20 to 41); `make gain-split` splits it by source (benches/gain_split.sp, tests/test_gain_split.py; docs/notes/ramp.md item 21). Three attempts, each with the servo sized for matching (followers 64/8, MP0/MP1 up to 43.2/16, mirror units 0.5/16, Cc up to 7.2 pF; items 22 to 24): codes of 1/640, codes of 1/800, and the trim aimed one code long (R27); each met the row (0.594 % over the ramp bench's 16 samples) and left one gain point outside +-0.4 % (ff 1.98 V 0 C -0.569 and -0.461 %, tt 1.62 V 85 C +0.409 %): the sized servo lost MP1/MP0's systematic temperature change that had offset part of the column's (R20), so the servo stays as it was | fs_gain sigma 1.85 % over 16 samples at tt (ramp bench, clean-clone `.ci/run` of 397962a); by source 1.82 / 1.98 / 1.66 % at tt / ss / ff over 30 samples, 0.50 / 0.55 / 0.44 % sized (`signoff sim benches/crossings.toml gain_split --corner tt,ss,ff --samples 30` on 7536ea6 and 2337218, schematic) | open: three attempts recorded (signoff/pending, review_r26_gain_sigma); next the sized servo with R_M |
+| R26 | the trim's range over mismatch: `make trim-mismatch` found codes 27 to 56 over 4 samples; the generator's untrimmed gain, sigma 1.92 % over the ramp bench's 16 samples, against a trim of x0.96 to x1.039 | the ramp bench prints each sample's untrimmed gain (`fs_gain_pct`, benches/ramp_dnl.py, tests/test_ramp_dnl.py) and `review_r26_gain_sigma` holds its sigma at 0.65 % at most, from which review R1's range is re-derived (20 to 41); `make gain-split` splits it by source (benches/gain_split.sp, tests/test_gain_split.py; docs/notes/ramp.md item 21). Three attempts, each with the servo sized for matching (followers 64/8, MP0/MP1 up to 43.2/16, mirror units 0.5/16, Cc up to 7.2 pF; items 22 to 24): codes of 1/640, codes of 1/800, and the trim aimed one code long (R27); each met the row (0.594 % over the ramp bench's 16 samples) and left one gain point outside +-0.4 % (ff 1.98 V 0 C -0.569 and -0.461 %, tt 1.62 V 85 C +0.409 %): the sized servo lost MP1/MP0's systematic temperature change that had offset part of the column's (R20), so the servo stays as it was | fs_gain sigma 1.65 % over 16 samples at tt (ramp bench, clean-clone `.ci/run` of c988d1d, MP1 and the output mirror four times larger for the start-up); by source 1.82 / 1.98 / 1.66 % at tt / ss / ff over 30 samples, 0.50 / 0.55 / 0.44 % sized (`signoff sim benches/crossings.toml gain_split --corner tt,ss,ff --samples 30` on 7536ea6 and 2337218, schematic) | open: three attempts recorded (signoff/pending, review_r26_gain_sigma); next the sized servo with R_M |
 | R27 | sample 4 of `make trim-mismatch` read -0.244 % of gain after its own trim (a step was 0.125 %) | the trim_mismatch bench prints the gain error's split by cause (benches/convert.py trim_split, tests/test_trim_split.py): the two codes' span against the span located from the top-plate differences at code 32, the formula's rounding, and the rest (the trim's step at the code found, under mismatch). The cause was the bench's own reading: the located -0.45 V crossing took in readings made after the input moved and came out about a code late (docs/notes.md item 18); read with the fix, the two spans agree within half a code and the trim keeps its aim at 921.6 | `make trim-mismatch` on 340aaa7 (4 samples at tt, schematic; docs/notes.md): sample 4 a trim miss (span 960 at code 32, code 65: review R26); samples 1 to 3 trim codes 20 / 39 / 42, gain after trim +0.019 / -0.013 / +0.003 %, +-0.45 V within 0.8 LSB, the codes' span over the located one by +0.11 to +0.47 codes | fixed |
 | R28 | the noise bench counted the generator once: its noise frozen into the sample left out, code 512 only | benches/noise.sp: the lines' noise frozen into the sample (a column tracking on the generator's lines at code 512 under the channel's line load, against the same on ideal lines) and at the decision at codes 16, 512 and 1007; the worst code's power sum is input_mv (docs/notes/noise_sampled.md; tests/test_column_benches.py, test_noise_*) | input_noise 0.266 mV at worst (ss, 85 C, noise bench, drawn column extracted, clean-clone `.ci/run` of 397962a), the worst code 1007 | input_noise met; review R17's balance re-judged (not met) |
 | gain read | fit took readings after the input moved: gain about 0.1 % low | readings before the move only (tests/test_channel.py); R_M in each load (docs/notes.md item 18, attempt 10) | -0.149 to +0.198 % (`.ci/run` of 397962a) | fixed |
-| start-up | bench read the servo's pin, not the array: ramp current took 27 to 35 us | reads v(RP) + v(RN) (tests/test_servo_startup.py); start-up path, 136-unit reference (docs/notes/ramp.md item 26) | 5.81 to 6.70 us (servo bench, tt, ss, ff) | fixed |
+| start-up | bench read the servo's pin, not the array: ramp current took 27 to 35 us | reads v(RP) + v(RN) (tests/test_servo_startup.py); start-up path, 136-unit reference (docs/notes/ramp.md item 26) | 5.81 to 6.70 us (`.ci/run` of c988d1d) | fixed |
 | redraw | the preamp's gates and stage-1 outputs not drawn alike (GP 33.2 fF to VSS against GN 20.7; A1P and A1N 2.9 fF apart) | layout/column.py draws GP/GN and A1P/A1N as mirror images with the same neighbours; scripts/pair_caps.py prints a pair's extracted capacitances side by side (docs/notes/column.md item 24) | GP/GN 46.09 / 46.11 fF in all, A1P/A1N 70.39 / 69.67 fF (scripts/pair_caps.py on the column's extraction); the column's sign-off SIGNOFF PASS: KLayout and Magic DRC, netgen LVS, extraction, resolve 10.34 / 11.25 / 10.00 ns at tt / ss / ff, pitch 10 um (clean-clone `.ci/run` of 397962a); the PNG redrawn by `make layout-plot` | fixed |
 | case 1 | TS from a falling-edge register gives 50 ns of sampling | TS = a rising-edge register (clock 0) OR a falling-edge one (clock 0 falling to clock 1 falling): high from 0 to 75 ns, glitch-free (rtl/adc_ctrl.sv; since review R21 it runs to clock 2 falling, 125 ns); the convert bench samples each +-input right after its opposite's full sample | TS rose at 51.6 ns and fell at 127.3 ns for a clock 0 at 50 ns (logic-only d_cosim deck, scratch); eight inputs within 0.8 LSB at tt in that order (convert bench, tt) | fixed |
 | case 2 | trim range centred on a ratio that counts the preamp gates | a_nom from the top-plate capacitance without the gates (0.985), the ratio built from it; since the ramp lines' capacitors the ratio follows the step that the channel needs (R1, R_S at 87 units with R_M); the trim code must lie in 20 to 41 (review R26) | trim code 30 at tt, 23 at ss, 38 at ff (convert bench, clean-clone `.ci/run` of 397962a) | fixed at every corner |
