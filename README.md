@@ -39,7 +39,7 @@ to 1.98 V and 0 to 85 C.
 The tables below are those that `.ci/run` printed (spec/table.md of build/signoff/skydualramp and
 build/signoff/column) on a clean clone of commit c988d1d with an empty HOME, on 8 cores, on
 2026-12-26: 45 minutes in all, 292.1 CPU-minutes of benches in 83 runs, the longest run 13.3
-minutes (`make times`). The commit after c988d1d changes only documents (this README,
+minutes (`make times`). The commits after c988d1d change only documents (this README, docs/notes/ramp.md,
 docs/review.md, signoff/pending). The channel simulates the drawn
 column, extracted (capacitance only), with the ramp generator's blocks as schematics (signoff's
 status says "schematic" wherever a run holds a block not yet drawn). Of the channel's five open

@@ -382,7 +382,7 @@ corner for Newton in the array too.
     at four times the current alone (136 units, MP1 four copies of MP0, the NMOS output mirror four
     times as many units, R_B and R_N a quarter, so that every device keeps its density and the step
     its ratio; a time constant near 0.7 us): 10.0 us. Fix: both, 6.70 / 6.61 / 5.81 us at tt / ss /
-    ff. What remains is mostly the mirror's gate node B charged by MP1 as the op-amp comes up. Other
+    ff (the same in the clean-clone `.ci/run` of c988d1d). What remains is mostly the mirror's gate node B charged by MP1 as the op-amp comes up. Other
     figures of the same runs (schematic, one corner at a time): servo phase margin 74.7 / 76.6 /
     73.4 deg (78.5 / 80.6 / 76.5 before), trim step 0.130 %, MPD's leakage 28 pA at ff; at tt ramp
     power 3.389 mW (3.315 before), the ramp bench's DNL and swings met and its 16 samples' gain sigma
