@@ -159,7 +159,7 @@ def ramp_array():
 .subckt ramp_ref VDD VSS IRAMP VC
 {fet('mref_u', 'XR', 'IRAMP', 'VDD', 'VDD', 'sky130_fd_pr__pfet_01v8', 2, 12, M_REF)}
 {fet('mref_c', 'VC', 'VC', 'XR', 'VDD', 'sky130_fd_pr__pfet_01v8_lvt', 1, 0.5, M_REF)}
-* R_B: about 11 kohm (0.35 x {43.6 / K_REF:g} um res_high_po): IRAMP * R_B = about 0.3 V between VC and G
+* R_B: about {44 / K_REF:g} kohm (0.35 x {43.6 / K_REF:g} um res_high_po): IRAMP * R_B = about 0.3 V between VC and G
 xrb VC IRAMP VSS sky130_fd_pr__res_high_po w=0.35 l={43.6 / K_REF:g}
 .ends ramp_ref
 """)

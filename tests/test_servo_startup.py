@@ -8,25 +8,24 @@ into R = 1 kohm, C = tau / R gives v(rp) = 1 V * (1 - exp(-(t - 1 us)/tau)), so 
 band of 0.5 % of 1.5 V for the last time at 1 us + tau * ln(1 V / 7.5 mV).
 """
 import math
-import os
-import re
-import subprocess
 
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-BENCH = os.path.join(ROOT, "benches", "servo.sp")
+from test_column_benches import ROOT, run_ngspice
+
+BENCH = ROOT / "benches" / "servo.sp"
 BAND = 0.005 * 1.5          # 0.5 % of the settled sum, 1 V on RP + 0.5 V on RN
 
 
 def startup_lines():
-    text = open(BENCH).read()
+    text = BENCH.read_text()
     a = text.index("* ---- start-up from the supply ramp ----")
     b = text.index("* ---- trim")
     return text[a:b]
 
 
 def run(tmp_path, circuit, lines=None):
+    """The start-up lines (the bench's, or the given ones) on the circuit; returns (figures, log)."""
     deck = f"""* self-made deck for the servo bench's start-up lines
 {circuit}
 .control
@@ -34,16 +33,7 @@ def run(tmp_path, circuit, lines=None):
 .endc
 .end
 """
-    path = tmp_path / "startup.sp"
-    path.write_text(deck)
-    r = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path,
-                       timeout=300)
-    figures = {}
-    for line in r.stdout.splitlines():
-        m = re.match(r"^(\w+) = ([-+0-9.eE]+)\s*$", line.strip())
-        if m:
-            figures[m.group(1)] = float(m.group(2))
-    return figures, r.stdout + r.stderr
+    return run_ngspice(deck, tmp_path, tmp_path, timeout=300)
 
 
 def rc_deck(tau, i_tran="pwl(0 0 1u 0 1.001u 1m)", i_dc="1m", rn=True):
