@@ -40,7 +40,10 @@ The tables below are those that `.ci/run` printed (spec/table.md of build/signof
 build/signoff/column) on a clean clone of commit c988d1d with an empty HOME, on 8 cores, on
 2026-12-26: 45 minutes in all, 292.1 CPU-minutes of benches in 83 runs, the longest run 13.3
 minutes (`make times`). The commits after c988d1d change only documents (this README, docs/notes/ramp.md,
-docs/review.md, signoff/pending). The channel simulates the drawn
+docs/review.md, signoff/pending), except bdc3d3b: tests/test_servo_startup.py runs ngspice through
+the column benches' shared runner with the same cases and assertions (pytest alone: 136 passed,
+1 xfailed; not a CI run), and one comment in scripts/gen_ramp.py is derived (the netlists are
+unchanged). The channel simulates the drawn
 column, extracted (capacitance only), with the ramp generator's blocks as schematics (signoff's
 status says "schematic" wherever a run holds a block not yet drawn). Of the channel's five open
 rows, four are the model's, the logic bench's and the flow's, none of them built yet; the fifth is
